@@ -1,0 +1,67 @@
+"""pulse_train: the whole neuron at code 2, threshold rest + 100 mV, 10 MHz input pulses, 20 us."""
+
+import sys
+
+from lewleak import measure, spice, stimulus
+
+STOP = 20e-6
+UNITS = 2
+THRESHOLD = 0.1
+
+# the specification's nominal figures for the law
+C_MEM = 2e-12
+G_UNIT = 250e-9
+CHARGE = 20e-15
+RATE = 10e6
+
+
+def main():
+    vdd = spice.corner()["vdd"]
+    body = "\n".join([
+        stimulus.supplies(),
+        stimulus.threshold(THRESHOLD),
+        stimulus.code(UNITS),
+        stimulus.clock(),
+        stimulus.reset(release=100e-9),
+        stimulus.pulses(rate=RATE),
+        stimulus.spike_load(),
+        stimulus.neuron(),
+    ]) + """
+.control
+set wr_singlescale
+set wr_vecnames
+save spike xneuron.vmem xneuron.mem_rst
+tran 0.5n %g 0 2n
+wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst)
+.endc
+""" % STOP
+    spice.run("train", body)
+    table = spice.read_table(spice.corner()["dir"] / "train.dat")
+    time = table["time"]
+    spikes = measure.crossings(time, table["v(spike)"], vdd / 2)
+    resets = measure.pulse_widths(time, table["v(xneuron.mem_rst)"], vdd / 2)
+    widths = measure.pulse_widths(time, table["v(spike)"], vdd / 2)
+    complete = spikes[spikes < STOP - 200e-9]
+    missed = measure.missed_resets(time, table["v(xneuron.vmem)"], complete, stimulus.V_REST,
+                                   window=180e-9, tolerance=0.1 * THRESHOLD)
+    if len(spikes) < 2 or len(resets) == 0:
+        spice.report(spikes=len(spikes), missed_resets=missed)
+        raise ValueError("fewer than two spikes: no interval to judge")
+    interval = measure.mean_interval(spikes)
+    law = measure.lif_interval(C_MEM, UNITS * G_UNIT, CHARGE, RATE, THRESHOLD, resets.mean())
+    spice.report(
+        spikes=len(spikes),
+        missed_resets=missed,
+        isi_us=interval * 1e6,
+        law_error_pct=measure.law_error_pct(interval, law),
+        dead_time_ns=resets.mean() * 1e9,
+        spike_width_ns=widths.max() * 1e9,
+    )
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print("pulse_train: %s" % error, file=sys.stderr)
+        sys.exit(1)

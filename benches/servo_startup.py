@@ -1,0 +1,36 @@
+"""servo_startup: supply ramp from zero with the gate line at 0 V; time until the replica holds lock."""
+
+import sys
+
+from lewleak import measure, spice, stimulus
+
+STOP = 30e-6
+RAMP = 1e-6
+BAND = 1e-3
+
+
+def main():
+    body = stimulus.idle_neuron(1, ramp=RAMP) + """
+.control
+set wr_singlescale
+set wr_vecnames
+save xneuron.xcore.m xneuron.xcore.mid xneuron.xcore.vg
+tran 10n %g 0 50n uic
+let error = v(xneuron.xcore.m) - v(xneuron.xcore.mid)
+wrdata startup.dat error v(xneuron.xcore.vg)
+.endc
+""" % STOP
+    spice.run("startup", body)
+    table = spice.read_table(spice.corner()["dir"] / "startup.dat")
+    time, error = table["time"], table["error"]
+    settle = measure.settle_time(time, error, error[-1], BAND)
+    spice.report(settle_us=settle * 1e6, vg_v=table["v(xneuron.xcore.vg)"][-1],
+                 lock_error_mv=error[-1] * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print("servo_startup: %s" % error, file=sys.stderr)
+        sys.exit(1)

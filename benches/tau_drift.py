@@ -1,0 +1,26 @@
+"""tau_drift: time constant from -40 to 125 C at the corner's process and supply, codes 1 and 8."""
+
+import sys
+
+from lewleak import measure, membrane, spice
+
+TEMPERATURES = (-40, 0, 27, 85, 125)
+
+
+def main():
+    worst = 0.0
+    figures = {}
+    for units in (1, 8):
+        taus = {temp: membrane.decay(units, temp)[0] for temp in TEMPERATURES}
+        worst = max(worst, measure.drift(taus))
+        for temp, tau in taus.items():
+            figures["tau_code%d_%s_us" % (units, ("m%d" % -temp) if temp < 0 else temp)] = tau * 1e6
+    spice.report(drift_pct=100 * worst, **figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print("tau_drift: %s" % error, file=sys.stderr)
+        sys.exit(1)

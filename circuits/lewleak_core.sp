@@ -1,0 +1,23 @@
+.include lewleak_leak_array.sp
+.include lewleak_replica.sp
+.include lewleak_servo_amp.sp
+.include lewleak_comparator.sp
+.subckt lewleak_core vdd vss vmem vrest vtop vth clk code0 code1 code2 ib_srv ib_pre cmp
+
+* leak and its servo
+xarray vdd vss vmem vrest vg code0 code1 code2 lewleak_leak_array
+xreplica vtop vrest vg m mid vss lewleak_replica
+xservo vdd vss m mid vg ib_srv lewleak_servo_amp
+
+* gate-line decoupling against vmem steps through the array channels
+xcd vg vss cap_cmim w=20u l=20u
+
+* membrane, sized so that the node totals 2.0 pF with one unit on
+xcmem vmem vss cap_cmim w=31.3u l=31.3u
+
+xcmp vdd vss vmem vth clk ib_pre cmp lewleak_comparator
+
+* estimated wire loads
+cwvth vth vss 5f
+cwclk clk vss 10f
+.ends

@@ -1,0 +1,1 @@
+"""Measurements, ngspice driver and behavioural model of the Lewleak neuron."""

@@ -1,0 +1,198 @@
+"""Waveform measurements of the Lewleak benches."""
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+
+def _arrays(*columns, minimum=2):
+    out = []
+    for column in columns:
+        values = np.asarray(column, dtype=float)
+        if values.ndim != 1 or values.size < minimum:
+            raise ValueError("need a one-dimensional series of at least %d points" % minimum)
+        if not np.all(np.isfinite(values)):
+            raise ValueError("series holds a non-finite value")
+        out.append(values)
+    if len({len(v) for v in out}) != 1:
+        raise ValueError("series differ in length")
+    return out
+
+
+def fit_decay(time, volts):
+    """Fit v = v_inf + a exp(-t / tau); return (tau, v_inf, a).
+
+    The asymptote is free, so a constant offset current into the node
+    moves v_inf and leaves tau alone.
+    """
+    t, v = _arrays(time, volts, minimum=8)
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must increase")
+    t0 = t[0]
+    span = t[-1] - t0
+    guess_inf = v[-1]
+    guess_a = v[0] - v[-1]
+    if guess_a == 0:
+        raise ValueError("no decay in the window")
+    guess_tau = span / 3
+
+    def law(x, tau, v_inf, a):
+        return v_inf + a * np.exp(-(x - t0) / tau)
+
+    try:
+        (tau, v_inf, a), _ = curve_fit(law, t, v, p0=(guess_tau, guess_inf, guess_a), maxfev=5000)
+    except RuntimeError as error:
+        raise ValueError("decay fit did not converge: %s" % error)
+    if not 0 < tau < 2 * span:
+        raise ValueError("window does not resolve a decay")
+    residual = np.sqrt(np.mean((law(t, tau, v_inf, a) - v) ** 2))
+    if residual > 0.02 * abs(a):
+        raise ValueError("waveform is not an exponential decay")
+    return tau, v_inf, a
+
+
+def conductance_spread(volts, amps, v_rest, i_rest, v_lock=0.05, low=0.005, high=0.1):
+    """Large-signal conductance spread (Gmax - Gmin) / G(v_lock) over low..high above rest.
+
+    G = (I(V) - I(v_rest)) / (V - v_rest); returns (spread, g_lock).
+    """
+    v, i = _arrays(volts, amps, minimum=3)
+    above = v - v_rest
+    slack = 1e-4
+    keep = (above >= low - slack) & (above <= high + slack)
+    if keep.sum() < 3:
+        raise ValueError("fewer than three points in the span above rest")
+    if above[keep].min() > low + slack or above[keep].max() < high - slack:
+        raise ValueError("points do not cover the span above rest")
+    g = (i[keep] - i_rest) / above[keep]
+    order = np.argsort(above[keep])
+    g_lock = np.interp(v_lock, above[keep][order], g[order])
+    if not g_lock > 0:
+        raise ValueError("conductance at the lock point is not positive")
+    return (g.max() - g.min()) / g_lock, g_lock
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level, rising or falling, by linear interpolation."""
+    t, x = _arrays(time, signal)
+    above = x > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = t[index], t[index + 1]
+    x0, x1 = x[index], x[index + 1]
+    return t0 + (level - x0) * (t1 - t0) / (x1 - x0)
+
+
+def mean_interval(times):
+    """Mean interval of an increasing series of event times."""
+    events = np.asarray(times, dtype=float)
+    if events.size < 2:
+        raise ValueError("need two events for an interval")
+    gaps = np.diff(events)
+    if np.any(gaps <= 0):
+        raise ValueError("event times must increase")
+    return float(gaps.mean())
+
+
+def missed_resets(time, vmem, spike_times, v_rest, window, tolerance):
+    """Count spikes after which vmem did not come within tolerance of rest inside window."""
+    t, v = _arrays(time, vmem)
+    missed = 0
+    for start in spike_times:
+        inside = (t >= start) & (t <= start + window)
+        if not inside.any():
+            raise ValueError("a spike lies outside the waveform")
+        if v[inside].min() > v_rest + tolerance:
+            missed += 1
+    return missed
+
+
+def pulse_widths(time, signal, level):
+    """Widths of the high pulses of a logic signal that both start and end inside the record."""
+    up = crossings(time, signal, level, rising=True)
+    down = crossings(time, signal, level, rising=False)
+    widths = []
+    for start in up:
+        later = down[down > start]
+        if later.size:
+            widths.append(later[0] - start)
+    return np.asarray(widths)
+
+
+def lif_interval(capacitance, conductance, charge, rate, threshold, dead_time):
+    """Inter-spike interval of a leaky integrator fed a mean current charge * rate from rest."""
+    v_inf = charge * rate / conductance
+    if threshold >= v_inf:
+        return float("inf")
+    tau = capacitance / conductance
+    return dead_time + tau * np.log(1.0 / (1.0 - threshold / v_inf))
+
+
+def law_error_pct(measured, law):
+    if not (np.isfinite(measured) and np.isfinite(law)) or law <= 0:
+        raise ValueError("interval is not finite")
+    return 100.0 * abs(measured / law - 1.0)
+
+
+def loop_gain(v_driver, v_load, i_probe):
+    """Loop gain from a voltage and a current injection at one break point.
+
+    v_driver and v_load are the node voltages either side of the series
+    probe in the voltage run; i_probe is the probe current from the load
+    side to the driver side in the current run, with the unit current
+    injected into the load side. T is positive at DC for negative feedback.
+    """
+    v_driver = np.asarray(v_driver, dtype=complex)
+    v_load = np.asarray(v_load, dtype=complex)
+    i_probe = np.asarray(i_probe, dtype=complex)
+    t_voltage = -v_driver / v_load
+    t_current = i_probe / (1.0 - i_probe)
+    return (t_voltage * t_current - 1.0) / (t_voltage + t_current + 2.0)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin and crossover frequency of a loop gain (negative feedback, T(0) > 0)."""
+    f = np.asarray(frequency, dtype=float)
+    g = np.asarray(gain, dtype=complex)
+    if f.ndim != 1 or f.size < 3 or f.size != g.size or not np.all(np.isfinite(g)):
+        raise ValueError("need matching frequency and gain series")
+    if g[0].real <= 0 or abs(g[0]) <= 1:
+        raise ValueError("loop gain at the lowest frequency is not a negative feedback above 1")
+    magnitude = np.abs(g)
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise ValueError("loop gain never falls below 1")
+    k = below[0]
+    phase = np.unwrap(np.angle(g))
+    x0, x1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
+    share = x0 / (x0 - x1)
+    crossover = np.exp(np.log(f[k - 1]) + share * (np.log(f[k]) - np.log(f[k - 1])))
+    angle = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + np.degrees(angle), crossover
+
+
+def settle_time(time, signal, final, band):
+    """Time after which signal stays within band of final; fails if it ends outside."""
+    t, x = _arrays(time, signal)
+    outside = np.nonzero(np.abs(x - final) > band)[0]
+    if outside.size == 0:
+        return float(t[0])
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise ValueError("signal ends outside the band")
+    return float(t[last + 1])
+
+
+def code_error(taus):
+    """Worst |tau(n) n / tau(1) - 1| over codes n = 2 up, from a mapping of n to tau."""
+    if 1 not in taus or len(taus) < 2:
+        raise ValueError("need code 1 and at least one more code")
+    return max(abs(tau * units / taus[1] - 1) for units, tau in taus.items() if units != 1)
+
+
+def drift(taus, reference=27):
+    """Worst |tau(T) / tau(reference) - 1| from a mapping of temperature to tau."""
+    if reference not in taus or len(taus) < 2:
+        raise ValueError("need the reference temperature and at least one more")
+    return max(abs(tau / taus[reference] - 1) for tau in taus.values())

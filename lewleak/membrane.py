@@ -1,0 +1,28 @@
+"""Membrane decay of the idle neuron, shared by the time-constant benches."""
+
+from lewleak import measure, spice, stimulus
+
+STEP = 0.1
+TAU_CODE1 = 8e-6
+
+
+def decay(units, temp=None):
+    """Release vmem from rest + 100 mV; fit tau with a free asymptote. Returns (tau, v_inf)."""
+    tau = TAU_CODE1 / units
+    name = "decay%d" % units if temp is None else "decay%d_%+d" % (units, temp)
+    body = stimulus.idle_neuron(units) + """
+.ic v(xneuron.vmem)=%g
+.control
+set wr_singlescale
+set wr_vecnames
+save xneuron.vmem
+tran %g %g 0 %g
+wrdata %s.dat v(xneuron.vmem)
+.endc
+""" % (stimulus.V_REST + STEP, tau / 400, 5 * tau, tau / 100, name)
+    spice.run(name, body, temp=temp)
+    table = spice.read_table(spice.corner()["dir"] / (name + ".dat"))
+    time, vmem = table["time"], table["v(xneuron.vmem)"]
+    window = time >= 0.02 * tau
+    fitted, v_inf, _ = measure.fit_decay(time[window], vmem[window])
+    return fitted, v_inf

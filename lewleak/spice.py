@@ -1,0 +1,107 @@
+"""Runs ngspice on a command bench's deck with the corner that signoff supplies."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner settings of this run, from the environment that signoff sets."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SimulationError("not run by signoff: %s is unset" % missing)
+
+
+def _spiceinit(header_text, directory):
+    # the kit's compiled models sit beside the model libraries the header loads
+    match = re.search(r"^\.lib\s+(\S+)/models/cornerMOSlv\.lib", header_text, re.M)
+    if not match:
+        raise SimulationError("header loads no sg13g2 mos library")
+    osdi = Path(match.group(1)) / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += ["osdi %s" % (osdi / name) for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (directory / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+NEURON = Path(__file__).resolve().parents[1] / "circuits" / "lewleak_neuron.sp"
+
+
+def run(name, body, temp=None, cells=None, top=True, timeout=1800):
+    """Write and run deck NAME.sp; body holds the circuit and a .control block.
+
+    temp replaces the corner's temperature; cells replaces the text of the
+    cell netlist (an edited copy); top includes the neuron. Returns the log.
+    """
+    settings = corner()
+    directory = settings["dir"]
+    header = settings["header"].read_text()
+    netlist = settings["netlist"]
+    if cells is not None:
+        netlist = directory / (name + ".cells.spice")
+        netlist.write_text(cells)
+    includes = ".include %s" % netlist
+    if top:
+        includes += "\n.include %s" % NEURON
+    if temp is not None:
+        header, count = re.subn(r"^\.temp\s+\S+", ".temp %g" % temp, header, flags=re.M)
+        if count != 1:
+            raise SimulationError("header has no single .temp line")
+    _spiceinit(header, directory)
+    deck = directory / (name + ".sp")
+    deck.write_text("%s\n%s\n%s\n%s\n.end\n" % (name, header, includes, body))
+    log = directory / (name + ".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError("%s timed out" % name)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = re.search(r"^.*(error|aborted|timestep too small|singular matrix).*$", text, re.I | re.M)
+    if done.returncode != 0 or bad:
+        raise SimulationError("%s failed: %s" % (name, bad.group(0) if bad else "exit %d" % done.returncode))
+    return text
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError("%s was not written" % path.name)
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise SimulationError("%s holds no data" % path.name)
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names):
+        raise SimulationError("%s: %d columns for %d names" % (path.name, data.shape[1], len(names)))
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def value(log, name):
+    """A 'name = number' line printed by the deck."""
+    match = re.findall(r"^%s\s*=\s*(\S+)" % re.escape(name), log, re.M)
+    if len(match) != 1:
+        raise SimulationError("deck printed %d values of %s" % (len(match), name))
+    return float(match[0])
+
+
+def report(**figures):
+    """Print figures for signoff, one 'name = number' a line."""
+    for key, number in figures.items():
+        print("%s = %.6g" % (key, number))

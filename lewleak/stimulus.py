@@ -1,0 +1,80 @@
+"""Bench sources of the neuron's ports, with the impedances and edges of its port table."""
+
+V_REST = 0.2
+CLOCK_PERIOD = 20e-9
+EDGE = 1e-9
+
+
+def supplies(ramp=None):
+    """Supply, reference current, rest and top voltages; ramp starts vdd from zero."""
+    source = "vdd vdd 0 {vdd}" if ramp is None else "vdd vdd 0 pwl(0 0 %g {vdd})" % ramp
+    return "\n".join([
+        source,
+        "vss vss 0 0",
+        "iref vdd iref dc 1u",
+        "vrest_src vrest_s 0 %g" % V_REST,
+        "rrest vrest_s vrest 100",
+        "vtop_src vtop_s 0 %g" % (V_REST + 0.1),
+        "rtop vtop_s vtop 100",
+    ])
+
+
+def threshold(above_rest=0.1):
+    return "vth_src vth_s 0 %g\nrth vth_s vth 1k" % (V_REST + above_rest)
+
+
+def code(units):
+    """Static code inputs for n = units connected leak units (code word n - 1)."""
+    if not 1 <= units <= 8:
+        raise ValueError("code must connect 1 to 8 units")
+    word = units - 1
+    lines = []
+    for bit in range(3):
+        level = "{vdd}" if word >> bit & 1 else "0"
+        lines.append("vcode%d code%d_s 0 %s\nrcode%d code%d_s code%d 1k" % (bit, bit, level, bit, bit, bit))
+    return "\n".join(lines)
+
+
+def clock(running=True, delay=5e-9):
+    if not running:
+        return "vclk_src clk_s 0 0\nrclk clk_s clk 50"
+    high = CLOCK_PERIOD / 2 - EDGE
+    return ("vclk_src clk_s 0 pulse(0 {vdd} %g %g %g %g %g)\nrclk clk_s clk 50"
+            % (delay, EDGE, EDGE, high, CLOCK_PERIOD))
+
+
+def reset(release=None):
+    """rst_n low at power-up; high from release on (None keeps it low)."""
+    if release is None:
+        return "vrst_src rst_s 0 0\nrrst rst_s rst_n 1k"
+    return "vrst_src rst_s 0 pwl(0 0 %g 0 %g {vdd})\nrrst rst_s rst_n 1k" % (release, release + EDGE)
+
+
+def pulses(rate=10e6, width=20e-9, delay=200e-9):
+    """Input pulse train; width counts from the middle of each edge."""
+    if rate is None:
+        return "vin_src in_s 0 0\nrin in_s in 50"
+    return ("vin_src in_s 0 pulse(0 {vdd} %g %g %g %g %g)\nrin in_s in 50"
+            % (delay, EDGE, EDGE, width - EDGE, 1.0 / rate))
+
+
+def spike_load():
+    return "xspike_load spike_n spike vdd vss sg13g2_inv_1"
+
+
+def neuron(name="xneuron"):
+    return "%s vdd vss iref vrest vtop vth clk in code0 code1 code2 rst_n spike lewleak_neuron" % name
+
+
+def idle_neuron(units, ramp=None):
+    """The neuron held in reset with no input and the clock stopped, code n = units."""
+    return "\n".join([
+        supplies(ramp),
+        threshold(),
+        code(units),
+        clock(running=False),
+        reset(release=None),
+        pulses(rate=None),
+        spike_load(),
+        neuron(),
+    ])

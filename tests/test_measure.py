@@ -1,0 +1,169 @@
+import numpy as np
+import pytest
+
+from lewleak import measure
+
+
+def test_decay_fit_finds_tau_and_free_asymptote():
+    t = np.linspace(0, 40e-6, 400)
+    v = 0.203 + 0.1 * np.exp(-t / 8e-6)
+    tau, v_inf, amplitude = measure.fit_decay(t, v)
+    assert tau == pytest.approx(8e-6, rel=1e-4)
+    assert v_inf == pytest.approx(0.203, abs=1e-6)
+    assert amplitude == pytest.approx(0.1, rel=1e-4)
+
+
+def test_decay_fit_tells_half_and_double_tau_apart():
+    t = np.linspace(0, 20e-6, 400)
+    for tau in (2e-6, 4e-6):
+        fitted, _, _ = measure.fit_decay(t, 0.2 + 0.1 * np.exp(-t / tau))
+        assert fitted == pytest.approx(tau, rel=1e-3)
+
+
+def test_decay_fit_rejects_step_ripple_and_garbage():
+    t = np.linspace(0, 10e-6, 100)
+    with pytest.raises(ValueError):
+        measure.fit_decay(t, np.where(t > 5e-6, 0.3, 0.2))
+    with pytest.raises(ValueError):
+        measure.fit_decay(t, 0.2 + 0.01 * np.sin(t * 1e6))
+    with pytest.raises(ValueError):
+        measure.fit_decay(t, np.full_like(t, np.nan))
+    with pytest.raises(ValueError):
+        measure.fit_decay(t[:3], t[:3])
+    with pytest.raises(ValueError):
+        measure.fit_decay(t[::-1], np.exp(-t / 2e-6))
+
+
+def triode(v, beta=2.5e-6, veff=0.25, n=1.3):
+    return beta * (veff * v - n * v * v / 2)
+
+
+def test_spread_of_triode_law():
+    v = 0.2 + np.arange(0, 0.1001, 0.0025)
+    i = triode(v - 0.2)
+    spread, g_lock = measure.conductance_spread(v, i, 0.2, 0.0)
+    # g = beta (veff - n x / 2) from 5 to 100 mV, against x = 50 mV
+    expected = (1.3 * 0.095 / 2) / (0.25 - 1.3 * 0.05 / 2)
+    assert spread == pytest.approx(expected, rel=1e-6)
+    assert g_lock == pytest.approx(2.5e-6 * (0.25 - 1.3 * 0.025), rel=1e-6)
+
+
+def test_spread_subtracts_rest_current():
+    v = 0.2 + np.arange(0, 0.1001, 0.0025)
+    offset = 3e-9
+    with_offset, _ = measure.conductance_spread(v, triode(v - 0.2) + offset, 0.2, offset)
+    without, _ = measure.conductance_spread(v, triode(v - 0.2), 0.2, 0.0)
+    assert with_offset == pytest.approx(without, rel=1e-9)
+
+
+def test_spread_needs_the_whole_span():
+    v = 0.2 + np.arange(0, 0.05, 0.0025)
+    with pytest.raises(ValueError):
+        measure.conductance_spread(v, triode(v - 0.2), 0.2, 0.0)
+    with pytest.raises(ValueError):
+        measure.conductance_spread(v, triode(v - 0.2)[:-1], 0.2, 0.0)
+
+
+def test_crossings_rising_and_falling_edges():
+    t = np.array([0, 1, 2, 3, 4, 5], dtype=float)
+    x = np.array([0, 0, 1, 1, 0, 0], dtype=float)
+    assert measure.crossings(t, x, 0.5, rising=True) == pytest.approx([1.5])
+    assert measure.crossings(t, x, 0.5, rising=False) == pytest.approx([3.5])
+    assert measure.pulse_widths(t, x, 0.5) == pytest.approx([2.0])
+
+
+def test_mean_interval_and_bad_events():
+    assert measure.mean_interval([1.0, 2.0, 4.0]) == pytest.approx(1.5)
+    with pytest.raises(ValueError):
+        measure.mean_interval([1.0])
+    with pytest.raises(ValueError):
+        measure.mean_interval([2.0, 1.0])
+
+
+def test_missed_resets_counts_only_unreset_spikes():
+    t = np.linspace(0, 10, 1001)
+    v = np.full_like(t, 0.3)
+    v[(t > 2) & (t < 2.5)] = 0.2
+    assert measure.missed_resets(t, v, [2.0, 6.0], 0.2, window=1.0, tolerance=0.01) == 1
+    with pytest.raises(ValueError):
+        measure.missed_resets(t, v, [20.0], 0.2, window=1.0, tolerance=0.01)
+
+
+def test_lif_law_of_the_specification():
+    # 2 pF, 500 nS, 20 fC at 10 MHz: v_inf 0.4 V, tau 4 us, theta 0.1 V
+    interval = measure.lif_interval(2e-12, 500e-9, 20e-15, 10e6, 0.1, 160e-9)
+    assert interval == pytest.approx(160e-9 + 4e-6 * np.log(4 / 3), rel=1e-9)
+    assert measure.lif_interval(2e-12, 500e-9, 20e-15, 10e6, 0.5, 0) == float("inf")
+    assert measure.law_error_pct(1.1, 1.0) == pytest.approx(10)
+    assert measure.law_error_pct(0.9, 1.0) == pytest.approx(10)
+    with pytest.raises(ValueError):
+        measure.law_error_pct(float("inf"), 1.0)
+
+
+def probe_runs(loop, source, load):
+    """Voltage and current injection results for v_driver = -A v_load - Zs i, v_load = Zl (i + Ix)."""
+    # voltage run: v_load - v_driver = 1 and i = v_load / Zl
+    v_load = 1.0 / (1.0 + loop + source / load)
+    v_driver = v_load - 1.0
+    # current run: v = -A v - Zs i and v = Zl (i + 1); the probe carries -i
+    i = -(1.0 + loop) * load / (source + (1.0 + loop) * load)
+    return v_driver, v_load, -i
+
+
+def test_loop_gain_recovers_a_loaded_loop_both_ways():
+    f = np.logspace(1, 8, 300)
+    s = 2j * np.pi * f
+    amplifier = 1e3 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6)))
+    for source, load in ((1e3, 1e6), (1e6, 1e3)):
+        gain = measure.loop_gain(*probe_runs(amplifier, source, load))
+        assert gain == pytest.approx(amplifier * load / (load + source), rel=1e-9)
+
+
+def test_phase_margin_of_two_pole_loop():
+    f = np.logspace(1, 8, 2000)
+    s = 2j * np.pi * f
+    gain = 1e3 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6)))
+    pm, crossover = measure.phase_margin(f, gain)
+    # unity gain near 786 kHz; margin 180 - 90 - atan(0.786) = 51.8 deg
+    w = np.abs(gain)
+    assert crossover == pytest.approx(f[np.argmin(np.abs(w - 1))], rel=0.01)
+    assert pm == pytest.approx(180 - np.degrees(np.arctan(crossover / 1e3) + np.arctan(crossover / 1e6)), abs=0.1)
+    assert 45 < pm < 60
+
+
+def test_phase_margin_rejects_positive_feedback_and_no_crossover():
+    f = np.logspace(1, 8, 100)
+    s = 2j * np.pi * f
+    gain = 1e3 / (1 + s / (2 * np.pi * 1e3))
+    with pytest.raises(ValueError):
+        measure.phase_margin(f, -gain)
+    with pytest.raises(ValueError):
+        measure.phase_margin(f, np.full(f.shape, 1e3, dtype=complex))
+
+
+def test_settle_time_last_exit_from_band():
+    t = np.linspace(0, 10, 101)
+    x = np.where(t < 4, 1.0, 0.0)
+    x[60] = 0.5
+    assert measure.settle_time(t, x, 0.0, 0.1) == pytest.approx(6.1)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, 1 - x, 0.0, 0.1)
+
+
+def test_code_error_picks_the_worst_code_either_order():
+    base = {n: 8e-6 / n for n in range(1, 9)}
+    for worst in (2, 8):
+        taus = dict(base)
+        taus[worst] *= 1.07
+        taus[5 if worst == 2 else 3] *= 0.97
+        assert measure.code_error(taus) == pytest.approx(0.07, rel=1e-9)
+    with pytest.raises(ValueError):
+        measure.code_error({2: 4e-6, 3: 2.7e-6})
+
+
+def test_drift_picks_the_worst_temperature_either_order():
+    assert measure.drift({-40: 1.12, 27: 1.0, 125: 0.95}) == pytest.approx(0.12)
+    assert measure.drift({-40: 0.95, 27: 1.0, 125: 1.12}) == pytest.approx(0.12)
+    assert measure.drift({-40: 0.85, 27: 1.0, 125: 1.12}) == pytest.approx(0.15)
+    with pytest.raises(ValueError):
+        measure.drift({-40: 1.0, 125: 1.0})
