@@ -1,5 +1,3 @@
-* lewleak membrane reset switch
-
 .subckt lewleak_reset vdd vss mem_rst vmem vrest
 
 * gate driver
