@@ -16,11 +16,14 @@ def sweep(units):
 set wr_singlescale
 set wr_vecnames
 save vforce#branch vrest
-dc vforce %g %g 0.0025
+op
+let start = v(vrest)
+let stop = start + 0.1
+dc vforce $&start $&stop 0.0025
 let ileak = -vforce#branch
 wrdata leak%d.dat ileak v(vrest)
 .endc
-""" % (stimulus.V_REST, stimulus.V_REST + 0.1, units)
+""" % units
     spice.run("leak%d" % units, body)
     table = spice.read_table(spice.corner()["dir"] / ("leak%d.dat" % units))
     forced = table["v-sweep"]

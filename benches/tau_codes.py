@@ -7,7 +7,7 @@ import numpy as np
 from lewleak import measure, membrane, spice, stimulus
 
 
-def capacitance(units, frequency=1e6):
+def capacitance(units, frequency=1e4):
     body = stimulus.idle_neuron(units) + """
 iprobe 0 xneuron.vmem dc 0 ac 1
 .control

@@ -13,7 +13,7 @@ xservo vdd vss m mid vg ib_srv lewleak_servo_amp
 xcd vg vss cap_cmim w=20u l=20u
 
 * membrane, sized so that the node totals 2.0 pF with one unit on
-xcmem vmem vss cap_cmim w=31.3u l=31.3u
+xcmem vmem vss cap_cmim w=30.7u l=30.7u
 
 xcmp vdd vss vmem vth clk ib_pre cmp lewleak_comparator
 

@@ -44,9 +44,18 @@ xra10 ra9 m vss rppd w=0.5u l=98u b=0
 xrb10 rb9 mid vss rppd w=0.5u l=98u b=0
 xrc10 rc9 vrest vss rppd w=0.5u l=98u b=0
 
-* vg couples into m through the replica channels; the same charge into mid
-* keeps that coupling common mode at the servo input (no rhp zero)
-xcm vg mid cap_cmim w=18u l=18u
+* gate dummies on mid, half the replica's gate area with drain and source tied
+* they match the replica's channel capacitance from vg to m, so the coupling is
+* common mode at the servo input (no rhp zero), and its gate tunnelling into m,
+* which would otherwise lift the locked conductance by 7 % at ff, 125 c
+xd1 mid vg mid vss lewleak_leak_unit
+xd2 mid vg mid vss lewleak_leak_unit
+xd3 mid vg mid vss lewleak_leak_unit
+xd4 mid vg mid vss lewleak_leak_unit
+
+* about 100 fF more from vg to mid sets a left-half-plane zero near 750 kHz,
+* which buys about 18 deg of phase at the slow corner's 250 khz crossover
+xcz vg mid cap_cmim w=8u l=8u
 
 * estimated wire loads
 cwm m vss 10f
