@@ -52,7 +52,8 @@ def main():
         figures["pm_code%d_deg" % units] = pm
         figures["crossover_code%d_khz" % units] = crossover * 1e-3
         figures["dc_gain_code%d_db" % units] = 20 * np.log10(dc)
-    spice.report(phase_margin_deg=min(figures["pm_code1_deg"], figures["pm_code8_deg"]), **figures)
+    spice.report(phase_margin_deg=min(figures["pm_code1_deg"], figures["pm_code8_deg"]),
+                 crossover_khz=min(figures["crossover_code1_khz"], figures["crossover_code8_khz"]), **figures)
 
 
 if __name__ == "__main__":

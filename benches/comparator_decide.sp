@@ -1,0 +1,72 @@
+comparator decision time and preamp gain at 1 mV overdrive
+
+vdd vdd 0 {vdd}
+vdff vddf 0 {vdd}
+vss vss 0 0
+* mirror bank output, a sink and its drain capacitance
+iib ib vss dc 4u
+cib ib vss 50f
+
+* membrane at vth, threshold steps 1 mV either side
+vmem mems 0 0.25
+rmem mems mem 100k
+cmem mem 0 2p
+vleak mem inp 0
+vth ths 0 pwl(0 0.251 500n 0.251 501n 0.249 900n 0.249 901n 0.251 1300n 0.251 1301n 0.249)
+rth ths inn 1k
+
+* single evaluations 400 ns apart so the preamp settles, then 50 MHz for the power figure
+vclk clks 0 pwl(0 {vdd} 400n {vdd} 401n 0 410n 0 411n {vdd} 800n {vdd} 801n 0 810n 0 811n {vdd}
++ 1200n {vdd} 1201n 0 1210n 0 1211n {vdd} 1600n {vdd} 1601n 0 1610n 0 1611n {vdd}
++ 1700n {vdd} 1701n 0 1710n 0 1711n {vdd} 1720n {vdd}) r=1700n
+rclk clks clk 50
+
+xdut vdd vss inp inn clk ib cmp lewleak_comparator
+xff q qn clk cmp vddf vddf vss sg13g2_dfrbp_1
+
+.control
+save v(clk) v(cmp) v(q) v(xdut.outp) v(xdut.outn) v(vdd) i(vdd) i(vleak) i(vclk) v(clks)
+op
+let leakpa = i(vleak) * 1e12
+echo "inp_leak_pa = $&leakpa"
+tran 0.05n 1960n 0 0.5n
+
+meas tran supply find v(vdd) at=100n
+let vhalf = supply / 2
+let vhigh = 0.9 * supply
+let vlow = 0.1 * supply
+
+* rise, fall and rise again
+meas tran tclk1 when v(clk)=$&vhalf fall=1 td=700n
+meas tran tcmp1 when v(cmp)=$&vhigh rise=1 td=700n
+meas tran tclk2 when v(clk)=$&vhalf fall=1 td=1100n
+meas tran tcmp2 when v(cmp)=$&vlow fall=1 td=1100n
+meas tran tclk3 when v(clk)=$&vhalf fall=1 td=1500n
+meas tran tcmp3 when v(cmp)=$&vhigh rise=1 td=1500n
+let delays = vector(3)
+let delays[0] = tcmp1 - tclk1
+let delays[1] = tcmp2 - tclk2
+let delays[2] = tcmp3 - tclk3
+let decide = vecmax(delays) * 1e9
+
+* settled preamp output just before an evaluation
+meas tran upos find v(xdut.outp) at=795n
+meas tran uneg find v(xdut.outn) at=795n
+meas tran dpos find v(xdut.outp) at=1195n
+meas tran dneg find v(xdut.outn) at=1195n
+let gain = ((upos - uneg) - (dpos - dneg)) / 2m
+let cm = (upos + uneg) / 2
+
+* clocked supply and clock drive, less the static preamp
+meas tran istatic avg i(vdd) from=1620n to=1690n
+meas tran iclocked avg i(vdd) from=1720n to=1960n
+let pclk = i(vclk) * v(clks)
+meas tran pclock avg pclk from=1720n to=1960n
+let power = ((istatic - iclocked) * supply - pclock) * 1e6
+
+echo "decide_ns = $&decide"
+echo "preamp_gain = $&gain"
+echo "preamp_cm_v = $&cm"
+echo "latch_power_uw = $&power"
+.endc
+.end
