@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NEURON_RUN := build/signoff/lewleak.sim.pulse_train/spec/pulse_train/tt
 
-.PHONY: all ctrl neuron test check clean
+.PHONY: all ctrl neuron test check crossings clean
 
 all: neuron
 
@@ -25,6 +25,13 @@ check: ctrl test
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# one-off runs outside CI: gate headroom, spread at the fast cold crossing, code error over mismatch
+crossings: ctrl
+	$(SIGNOFF) sim benches/crossings.toml vg_sweep --corner ss_hot_low_bcs --out build/crossings/vg_bcs
+	$(SIGNOFF) sim benches/crossings.toml vg_sweep --corner ss_hot_low_wcs --out build/crossings/vg_wcs
+	$(SIGNOFF) sim benches/crossings.toml leak_dc --corner ff_cold_wcs --out build/crossings/leak_ff_cold
+	$(SIGNOFF) sim benches/crossings.toml tau_codes --corner tt --samples 10 --out build/crossings/tau_mismatch
 
 clean:
 	rm -rf build

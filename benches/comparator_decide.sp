@@ -21,6 +21,8 @@ vclk clks 0 pwl(0 {vdd} 400n {vdd} 401n 0 410n 0 411n {vdd} 800n {vdd} 801n 0 81
 + 1700n {vdd} 1701n 0 1710n 0 1711n {vdd} 1720n {vdd}) r=1700n
 rclk clks clk 50
 
+* the comparator sits inside the core cell, so its own file is read here
+.include circuits/lewleak_comparator.sp
 xdut vdd vss inp inn clk ib cmp lewleak_comparator
 xff q qn clk cmp vddf vddf vss sg13g2_dfrbp_1
 

@@ -21,6 +21,8 @@ rclk clks clk 50
 * sampling flip-flop, reset at power-up
 vrst rsts 0 pwl(0 0 100n 0 101n {vdd})
 rrst rsts rstb 1k
+* the comparator sits inside the core cell, so its own file is read here
+.include circuits/lewleak_comparator.sp
 xdut vdd vss inp inn clk ib cmp lewleak_comparator
 xff q qn clk cmp rstb vddf vss sg13g2_dfrbp_1
 

@@ -27,6 +27,9 @@ def main():
         stimulus.spike_load(),
         stimulus.neuron(),
     ]) + """
+* the whole neuron with the clocked logic: reltol=1e-3 is ample against the law error limit and
+* halves the run time against 1e-4 (doc/notes/pulse_train_timestep.rst)
+.option reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,9 @@ vcode1 code1_s 0 0
 rcode1 code1_s code1 1k
 vcode2 code2_s 0 0
 rcode2 code2_s code2 1k
-vclk_src clk_s 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
+* 50 MHz, 1 ns edges drawn as four segments so that the simulator steps through each edge
+vclk_src clk_s 0 pwl(0n 0 5n 0 5.25n {0.25*vdd} 5.5n {0.5*vdd} 5.75n {0.75*vdd} 6n {vdd} 15n {vdd}
++ 15.25n {0.75*vdd} 15.5n {0.5*vdd} 15.75n {0.25*vdd} 16n 0 25n 0) r=5n
 rclk clk_s clk 50
 vrst_src rst_s 0 pwl(0 0 100n 0 101n {vdd})
 rrst rst_s rst_n 1k
@@ -23,6 +25,8 @@ rin in_s in 50
 xspike_load spike_n spike vdd vss sg13g2_inv_1
 .include circuits/lewleak_neuron.sp
 xneuron vdd vss iref vrest vtop vth clk in code0 code1 code2 rst_n spike lewleak_neuron
+* reltol=1e-3 as in the pulse train: a mean current over 100 cycles needs no more
+.option reltol=1e-3
 .control
 save vdd#branch vdd
 tran 0.5n 2.6u 0 2n

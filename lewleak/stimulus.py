@@ -7,11 +7,16 @@ EDGE = 1e-9
 
 def supplies(ramp=None):
     """Supply, reference current, rest and top voltages; ramp starts vdd from zero."""
-    source = "vdd vdd 0 {vdd}" if ramp is None else "vdd vdd 0 pwl(0 0 %g {vdd})" % ramp
+    if ramp is None:
+        source, reference = "vdd vdd 0 {vdd}", "iref vdd iref dc 1u"
+    else:
+        # the reference current comes up with the supply that feeds it
+        source = "vdd vdd 0 pwl(0 0 %g {vdd})" % ramp
+        reference = "iref vdd iref pwl(0 0 %g 1u)" % ramp
     return "\n".join([
         source,
         "vss vss 0 0",
-        "iref vdd iref dc 1u",
+        reference,
         "vrest_src vrest_s 0 %g" % V_REST,
         "rrest vrest_s vrest 100",
         "vtop_src vtop_s 0 %g" % (V_REST + 0.1),
@@ -35,12 +40,32 @@ def code(units):
     return "\n".join(lines)
 
 
+def ramp_train(name, node, delay, high, period, steps=4):
+    """A 0 to vdd pulse train as a PWL source with EDGE-long linear edges.
+
+    Each edge is drawn as steps segments. The same waveform as a pulse source, but every
+    segment end is a breakpoint, so the simulator steps through the edge in which the logic
+    switches instead of stepping over it (doc/notes/pulse_train_timestep.rst).
+    """
+    if not (0 < high and high + 2 * EDGE < period):
+        raise ValueError("pulse of %g s does not fit a period of %g s" % (high, period))
+    points = [(0.0, 0.0), (delay, 0.0)]
+    for k in range(1, steps + 1):
+        points.append((delay + EDGE * k / steps, k / steps))
+    points.append((delay + EDGE + high, 1.0))
+    for k in range(1, steps + 1):
+        points.append((delay + EDGE + high + EDGE * k / steps, 1.0 - k / steps))
+    points.append((delay + period, 0.0))
+    level = lambda x: "0" if x == 0 else "{vdd}" if x == 1 else "{%g*vdd}" % x
+    text = " ".join("%.6gn %s" % (t * 1e9, level(x)) for t, x in points)
+    return "%s %s 0 pwl(%s) r=%.6gn" % (name, node, text, delay * 1e9)
+
+
 def clock(running=True, delay=5e-9):
     if not running:
         return "vclk_src clk_s 0 0\nrclk clk_s clk 50"
     high = CLOCK_PERIOD / 2 - EDGE
-    return ("vclk_src clk_s 0 pulse(0 {vdd} %g %g %g %g %g)\nrclk clk_s clk 50"
-            % (delay, EDGE, EDGE, high, CLOCK_PERIOD))
+    return ramp_train("vclk_src", "clk_s", delay, high, CLOCK_PERIOD) + "\nrclk clk_s clk 50"
 
 
 def reset(release=None):
@@ -54,8 +79,7 @@ def pulses(rate=10e6, width=20e-9, delay=200e-9):
     """Input pulse train; width counts from the middle of each edge."""
     if rate is None:
         return "vin_src in_s 0 0\nrin in_s in 50"
-    return ("vin_src in_s 0 pulse(0 {vdd} %g %g %g %g %g)\nrin in_s in 50"
-            % (delay, EDGE, EDGE, width - EDGE, 1.0 / rate))
+    return ramp_train("vin_src", "in_s", delay, width - EDGE, 1.0 / rate) + "\nrin in_s in 50"
 
 
 def spike_load():
