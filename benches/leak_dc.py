@@ -1,7 +1,5 @@
 """leak_dc: large-signal leak conductance over 5 to 100 mV above rest, codes 1 and 8."""
 
-import sys
-
 import numpy as np
 
 from lewleak import measure, spice, stimulus
@@ -47,8 +45,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print("leak_dc: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench("leak_dc", main)

@@ -1,7 +1,5 @@
 """pulse_train: the whole neuron at code 2, threshold rest + 100 mV, 10 MHz input pulses, 20 us."""
 
-import sys
-
 from lewleak import measure, spice, stimulus
 
 STOP = 20e-6
@@ -27,18 +25,18 @@ def main():
         stimulus.spike_load(),
         stimulus.neuron(),
     ]) + """
-* the whole neuron with the clocked logic: reltol=1e-3 is ample against the law error limit and
-* halves the run time against 1e-4 (doc/notes/pulse_train_timestep.rst)
+* reltol=1e-3 is ample against the law error limit and halves the run time against 1e-4; steps
+* of at most 1 ns keep the flip-flops from jumping state (doc/notes/pulse_train_timestep.rst)
 .option reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
 save spike xneuron.vmem xneuron.mem_rst
-tran 0.5n %g 0 2n
+tran 0.5n %g 0 1n
 wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst)
 .endc
 """ % STOP
-    spice.run("train", body)
+    spice.run("train", body, timeout=3500)
     table = spice.read_table(spice.corner()["dir"] / "train.dat")
     time = table["time"]
     spikes = measure.crossings(time, table["v(spike)"], vdd / 2)
@@ -47,14 +45,19 @@ wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst)
     complete = spikes[spikes < STOP - 200e-9]
     missed = measure.missed_resets(time, table["v(xneuron.vmem)"], complete, stimulus.V_REST,
                                    window=180e-9, tolerance=0.1 * THRESHOLD)
+    # a decision is taken in the clock-low half before the sampling edge, so vmem must have come
+    # within 10 mV of the threshold in the two cycles before a spike
+    early = measure.early_spikes(time, table["v(xneuron.vmem)"], spikes,
+                                 stimulus.V_REST + THRESHOLD - 0.01, window=2 * stimulus.CLOCK_PERIOD)
     if len(spikes) < 2 or len(resets) == 0:
-        spice.report(spikes=len(spikes), missed_resets=missed)
+        spice.report(spikes=len(spikes), missed_resets=missed, early_spikes=early)
         raise ValueError("fewer than two spikes: no interval to judge")
     interval = measure.mean_interval(spikes)
     law = measure.lif_interval(C_MEM, UNITS * G_UNIT, CHARGE, RATE, THRESHOLD, resets.mean())
     spice.report(
         spikes=len(spikes),
         missed_resets=missed,
+        early_spikes=early,
         isi_us=interval * 1e6,
         law_error_pct=measure.law_error_pct(interval, law),
         dead_time_ns=resets.mean() * 1e9,
@@ -63,8 +66,4 @@ wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print("pulse_train: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench("pulse_train", main)

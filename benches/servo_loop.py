@@ -1,7 +1,5 @@
 """servo_loop: replica servo loop gain, broken at the gate line vg, codes 1 and 8."""
 
-import sys
-
 import numpy as np
 
 from lewleak import measure, netlist, spice, stimulus
@@ -57,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print("servo_loop: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench("servo_loop", main)

@@ -1,7 +1,5 @@
 """servo_startup: supply ramp from zero with the gate line at 0 V; time until the replica holds lock."""
 
-import sys
-
 from lewleak import measure, spice, stimulus
 
 STOP = 30e-6
@@ -29,8 +27,4 @@ wrdata startup.dat error v(xneuron.xcore.vg)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print("servo_startup: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench("servo_startup", main)

@@ -25,11 +25,11 @@ rin in_s in 50
 xspike_load spike_n spike vdd vss sg13g2_inv_1
 .include circuits/lewleak_neuron.sp
 xneuron vdd vss iref vrest vtop vth clk in code0 code1 code2 rst_n spike lewleak_neuron
-* reltol=1e-3 as in the pulse train: a mean current over 100 cycles needs no more
+* reltol=1e-3 and 1 ns steps as in the pulse train
 .option reltol=1e-3
 .control
 save vdd#branch vdd
-tran 0.5n 2.6u 0 2n
+tran 0.5n 2.6u 0 1n
 meas tran idd avg vdd#branch from=0.6u to=2.6u
 meas tran vsupply avg v(vdd) from=0.6u to=2.6u
 let power = -idd * vsupply * 1e6

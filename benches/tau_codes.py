@@ -1,7 +1,5 @@
 """tau_codes: membrane decay from rest + 100 mV at each code, and the membrane capacitance."""
 
-import sys
-
 import numpy as np
 
 from lewleak import measure, membrane, spice, stimulus
@@ -44,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print("tau_codes: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench("tau_codes", main)

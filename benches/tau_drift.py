@@ -1,7 +1,5 @@
 """tau_drift: time constant from -40 to 125 C at the corner's process and supply, codes 1 and 8."""
 
-import sys
-
 from lewleak import measure, membrane, spice
 
 TEMPERATURES = (-40, 0, 27, 85, 125)
@@ -19,8 +17,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print("tau_drift: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench("tau_drift", main)

@@ -1,7 +1,5 @@
 """vg_sweep: servo gate voltage from -40 to 125 C at the corner's process and supply (gate headroom)."""
 
-import sys
-
 from lewleak import spice, stimulus
 
 TEMPERATURES = range(-40, 126, 15)
@@ -28,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print("vg_sweep: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    spice.bench("vg_sweep", main)

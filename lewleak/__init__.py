@@ -1,1 +1,1 @@
-"""Measurements, ngspice driver and behavioural model of the Lewleak neuron."""
+"""Measurements and the ngspice driver of the Lewleak benches."""

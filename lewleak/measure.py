@@ -108,6 +108,19 @@ def missed_resets(time, vmem, spike_times, v_rest, window, tolerance):
     return missed
 
 
+def early_spikes(time, vmem, spike_times, level, window):
+    """Count spikes before which vmem stayed below level for the whole window."""
+    t, v = _arrays(time, vmem)
+    early = 0
+    for start in spike_times:
+        before = (t >= start - window) & (t <= start)
+        if start - window < t[0] or not before.any():
+            raise ValueError("a spike lies too close to the start of the waveform")
+        if v[before].max() < level:
+            early += 1
+    return early
+
+
 def pulse_widths(time, signal, level):
     """Widths of the high pulses of a logic signal that both start and end inside the record."""
     up = crossings(time, signal, level, rising=True)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -105,3 +106,12 @@ def report(**figures):
     """Print figures for signoff, one 'name = number' a line."""
     for key, number in figures.items():
         print("%s = %.6g" % (key, number))
+
+
+def bench(name, main):
+    """Run a command bench's main; a failed simulation or measurement exits non-zero."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print("%s: %s" % (name, error), file=sys.stderr)
+        sys.exit(1)

@@ -89,6 +89,21 @@ def test_missed_resets_counts_only_unreset_spikes():
         measure.missed_resets(t, v, [20.0], 0.2, window=1.0, tolerance=0.01)
 
 
+def test_early_spikes_counts_spikes_below_the_level():
+    t = np.linspace(0, 10, 1001)
+    v = np.full_like(t, 0.28)
+    v[(t > 3.5) & (t < 4)] = 0.305
+    # the spike at 4 follows a crossing, the one at 8 does not
+    assert measure.early_spikes(t, v, [4.0, 8.0], 0.29, window=1.0) == 1
+    assert measure.early_spikes(t, v, [8.0, 4.0], 0.29, window=1.0) == 1
+    assert measure.early_spikes(t, v, [4.0], 0.29, window=0.2) == 0
+    assert measure.early_spikes(t, v, [4.0], 0.31, window=1.0) == 1
+    with pytest.raises(ValueError):
+        measure.early_spikes(t, v, [0.5], 0.29, window=1.0)
+    with pytest.raises(ValueError):
+        measure.early_spikes(t[:5], v[:4], [0.5], 0.29, window=0.1)
+
+
 def test_lif_law_of_the_specification():
     # 2 pF, 500 nS, 20 fC at 10 MHz: v_inf 0.4 V, tau 4 us, theta 0.1 V
     interval = measure.lif_interval(2e-12, 500e-9, 20e-15, 10e6, 0.1, 160e-9)
