@@ -25,7 +25,7 @@ rin in_s in 50
 xspike_load spike_n spike vdd vss sg13g2_inv_1
 .include circuits/lewleak_neuron.sp
 xneuron vdd vss iref vrest vtop vth clk in code0 code1 code2 rst_n spike lewleak_neuron
-* reltol=1e-3 and 1 ns steps as in the pulse train
+* reltol=1e-3 and a 1 ns step limit keep the flip-flops from jumping state (see the pulse train)
 .option reltol=1e-3
 .control
 save vdd#branch vdd

@@ -45,7 +45,17 @@ worst.
 Code error over mismatch
 ------------------------
 
-TAU_MISMATCH
+tau_codes was run at tt with 10 mismatch samples (``signoff sim benches/crossings.toml tau_codes
+--corner tt --samples 10``). The code error ranged from 1.13 to 3.90 % (σ 0.93 %) against 10 %,
+so unit matching at 0.15 um x 60 um is no threat to the code rows.
+The absolute time constant moved more, τ(1) from 7.30 to 8.84 us (σ 0.45 us, 5.5 %) and τ(8) from
+0.891 to 1.074 us. All units share the servo's gate, so this is the servo's input offset and the
+replica's own mismatch, at about 4 % of G per mV, and it moves every code alike. The τ(1) ≥ 8 us
+and τ(8) ≤ 1 us rows are held at the nominal typical run, which the specification asks for, and a
+trim of the servo offset is not part of this release. The spread is more than the servo
+amplifier's budget of σ 0.5 mV (2 % of G) would give; the amplifier's offset alone has not been
+measured, so the shares of amplifier, R_ref and replica are not known yet.
+The membrane capacitance moved by 0.06 % (σ 1.2 fF) and the rest offset by σ 0.13 mV.
 
 CI wall time
 ------------

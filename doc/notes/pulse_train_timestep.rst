@@ -18,7 +18,14 @@ With reltol 1e-3 and a 2 ns step limit, a run at tt then gave a spike at 1.20 us
 289 mV, 10 mV under the threshold. The saved waveforms showed the spike flip-flop's output at
 1.1 V for one time point at the end of a 2.2 ns step and the logic state flipped, with cmp low
 throughout: the solver had found the latch's other stable state. With a 1 ns step limit, with
-trtol 1, or with reltol 1e-4 the same window gave no spike. The whole-neuron benches now run at
-reltol 1e-3 with a 1 ns step limit, and pulse_train prints early_spikes, the spikes before which
-vmem stayed more than 10 mV under the threshold for two clock cycles, which the own row
-neuron_early_spikes holds at zero.
+trtol 1, or with reltol 1e-4 the same window gave no spike. pulse_train now prints early_spikes,
+the spikes before which vmem stayed more than 10 mV under the threshold for two clock cycles, which
+the own row neuron_early_spikes holds at zero.
+
+With the 1 ns limit the 20 us run passed at tt and fast_hot but stopped at slow_cold at 14.04 us,
+and with 0.7 ns at 16.84 us, both 0.9 ns after a falling clock edge, where the slow corner's
+StrongARM starts to evaluate, again with a top-level node named. The cause in the device models is
+not found. With a 0.5 ns limit all three corners ran through (about 18 min a run). pulse_train
+keeps 0.5 ns and, should a run still stop with a timestep failure, repeats it once at 0.35 ns,
+logs the retry in retries.log in the run folder, and prints the limit of the run it measured
+(step_limit_ns). Any other failure, or a failure of the last limit, fails the bench.

@@ -40,10 +40,10 @@ specification holds at typical only.
 | τ drift, −40 to 125 °C | ≤ 15 % (stretch 8 %) | 1.42 % | 1.14 % | 1.43 % | tau_drift |
 | conductance spread | ≤ 35 % | 21.0 % | 30.4 % | 12.1 % | leak_dc |
 | comparator offset σ, 30 samples | ≤ 5 mV | 0.88 mV | – | – | comparator_offset |
-| law error at code 2 | ≤ 25 % | PT_TT_LAW | – | – | pulse_train |
-| inter-spike interval | ratio 0.7 to 1.3 | PT_TT_ISI | PT_SC_ISI | PT_FH_ISI | pulse_train |
-| spikes in 20 us, missed resets | ≥ 5, 0 | PT_TT_SPK | PT_SC_SPK | PT_FH_SPK | pulse_train |
-| static power | ≤ 50 uW | SP_TT | – | – | static_power |
+| law error at code 2 | ≤ 25 % | 0.82 % | (6.81 %) | (8.35 %) | pulse_train |
+| inter-spike interval | ratio 0.7 to 1.3 | 1.300 us | 1.400 us (1.08) | 1.201 us (0.92) | pulse_train |
+| spikes in 20 us, missed resets | ≥ 5, 0 | 15, 0 | 14, 0 | 16, 0 | pulse_train |
+| static power | ≤ 50 uW | 28.3 uW | – | – | static_power |
 | servo phase margin | ≥ 45 ° | 70.7 ° | 58.0 ° | 83.1 ° | servo_loop |
 | servo crossover (own row) | ≥ 50 kHz | 155 kHz | 255 kHz | 68.7 kHz | servo_loop |
 | servo start-up from vg = 0 | ≤ 20 us | 3.60 us | 3.84 us | 3.44 us | servo_startup |
@@ -54,6 +54,11 @@ The block rows of the project's own configuration hold at all three corners: mir
 output resistance and 0.17 fC of injection, reset switch at most 5.6 kΩ and 46 pA, preamp gain
 10.9 to 18 and latch decision at most 1.95 ns at 1 mV, and one 20 ns spike per decision with a
 200 ns shortest interval.
+
+The membrane under the standard pulse train at tt, from the same pulse_train run
+(doc/plots/neuron_tt.png, written by `python3 -m lewleak.plot` from the run's train.dat):
+
+![vmem, spike and mem_rst at tt](doc/plots/neuron_tt.png)
 
 The signed-off state is the last line of `signoff run`. Only SIGNOFF PASS is signed off. The
 configuration now ends in SIGNOFF OPEN, because the rows in signoff/pending are not built yet:
