@@ -31,8 +31,8 @@ Findings of the first review
      - serious
      - Units of six 0.15 um x 10 um segments in series (60 um). Spread measured against
        G(50 mV) over 5 to 100 mV.
-     - leak_dc at every corner. The crossing ff, −40 °C, rppd wcs is run once outside CI
-       (benches/crossings.toml); not yet recorded.
+     - leak_dc at every corner (30.4 % at slow_cold). The crossing ff, −40 °C, rppd wcs gives
+       32.9 % (doc/one_off_runs.rst).
    * - DR-3
      - At ss, 1.08 V and 125 °C the servo gate may need more than the supply allows, so the
        conductance clips and τ drifts.
@@ -68,7 +68,8 @@ Findings of the first review
        the code error.
      - minor
      - Segments of 10 um.
-     - tau_codes at tt with 10 mismatch samples, outside CI (doc/one_off_runs.rst).
+     - tau_codes at tt with 10 mismatch samples, outside CI: code error 1.1 to 3.9 %
+       (doc/one_off_runs.rst).
    * - DR-8
      - At preamp gain 5 the comparator offset exceeds its budget.
      - minor
