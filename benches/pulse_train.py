@@ -12,45 +12,19 @@ G_UNIT = 250e-9
 CHARGE = 20e-15
 RATE = 10e6
 
-# step limits tried in turn when ngspice stops with a timestep failure
-STEP_LIMITS = (0.5e-9, 0.35e-9)
-
 
 def main():
     vdd = spice.corner()["vdd"]
-    body = "\n".join([
-        stimulus.supplies(),
-        stimulus.threshold(THRESHOLD),
-        stimulus.code(UNITS),
-        stimulus.clock(),
-        stimulus.reset(release=100e-9),
-        stimulus.pulses(rate=RATE),
-        stimulus.spike_load(),
-        stimulus.neuron(),
-    ]) + """
-* reltol=1e-3 is ample against the law error limit and halves the run time against 1e-4; short
-* steps keep the flip-flops from jumping state, and a run that still stops at a clock edge is
-* repeated with a shorter limit (doc/notes/pulse_train_timestep.rst)
-.option reltol=1e-3
+    body = stimulus.running_neuron(UNITS, RATE, above_rest=THRESHOLD) + """
 .control
 set wr_singlescale
 set wr_vecnames
 save spike xneuron.vmem xneuron.mem_rst
-tran 0.5n {stop} 0 {step}
+{tran}
 wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst)
 .endc
 """
-    for attempt, step in enumerate(STEP_LIMITS, 1):
-        name = "train%d" % attempt
-        try:
-            spice.run(name, body.replace("{stop}", "%g" % STOP).replace("{step}", "%g" % step), timeout=2700)
-            break
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(STEP_LIMITS):
-                raise
-            # signoff takes any printed error as a failed run, so the retry is logged in the run folder
-            with open(spice.corner()["dir"] / "retries.log", "a") as log:
-                log.write("%s, repeated with a %g ns step limit\n" % (error, STEP_LIMITS[attempt] * 1e9))
+    step = spice.run_clocked("train", body, STOP)[1]
     table = spice.read_table(spice.corner()["dir"] / "train.dat")
     time = table["time"]
     spikes = measure.crossings(time, table["v(spike)"], vdd / 2)

@@ -79,6 +79,34 @@ def run(name, body, temp=None, cells=None, top=True, timeout=1800):
     return text
 
 
+# step limits of a clocked whole-neuron run, tried in turn when ngspice stops with a timestep failure
+CLOCKED_STEP_LIMITS = (0.5e-9, 0.35e-9)
+
+
+def run_clocked(name, body, stop, timeout=2700):
+    """Run a whole-neuron transient with its clock running; body's .control holds {tran}.
+
+    reltol=1e-3 is ample for the whole-neuron figures and halves the run time against 1e-4.
+    Short steps keep the flip-flops from jumping state, and a run that still stops at a clock
+    edge is repeated once with a shorter limit (doc/notes/pulse_train_timestep.rst). signoff takes
+    any printed error as a failed run, so a retry is logged in retries.log in the run folder.
+    Returns the log and the step limit of the run that went through.
+    """
+    if "{tran}" not in body:
+        raise ValueError("body has no {tran} line")
+    body = ".option reltol=1e-3\n" + body
+    for attempt, step in enumerate(CLOCKED_STEP_LIMITS, 1):
+        try:
+            log = run("%s%d" % (name, attempt), body.replace("{tran}", "tran 0.5n %g 0 %g" % (stop, step)),
+                      timeout=timeout)
+            return log, step
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(CLOCKED_STEP_LIMITS):
+                raise
+            with open(corner()["dir"] / "retries.log", "a") as retries:
+                retries.write("%s, repeated with a %g ns step limit\n" % (error, CLOCKED_STEP_LIMITS[attempt] * 1e9))
+
+
 def read_table(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

@@ -102,3 +102,17 @@ def idle_neuron(units, ramp=None):
         spike_load(),
         neuron(),
     ])
+
+
+def running_neuron(units, rate, above_rest=0.1, release=100e-9):
+    """The neuron clocked and out of reset from release on, fed input pulses at rate (None for none)."""
+    return "\n".join([
+        supplies(),
+        threshold(above_rest),
+        code(units),
+        clock(),
+        reset(release=release),
+        pulses(rate=rate),
+        spike_load(),
+        neuron(),
+    ])
