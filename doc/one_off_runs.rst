@@ -60,9 +60,9 @@ The membrane capacitance moved by 0.06 % (σ 1.2 fF) and the rest offset by σ 0
 CI wall time
 ------------
 
-.ci/run on a clean clone with an empty HOME, on a machine of 8 cores, took about 33 minutes in
-all: the virtual environment and its packages, then ``make check``, which took 1697 s and ended in
-SIGNOFF OPEN with every row that is built met. The 20 us pulse_train runs at the three corners
+.ci/run on a clean clone with an empty HOME, on a machine of 8 cores, took about 36 minutes in
+all: the virtual environment and its packages, then ``make check``, which took 2075 s and ended in
+SIGNOFF OPEN with every row that is built met and no retried run. The 20 us pulse_train runs at the three corners
 set the time (slow_cold is the longest, about 30 minutes at the 0.5 ns step limit), and the
 other benches, the 30 offset samples and the planted fault run beside them. This is above the
 30 minutes aimed at; the whole-neuron runs would need a shorter window or a faster logic netlist
