@@ -1,23 +1,36 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NEURON_RUN := build/signoff/lewleak.sim.pulse_train/spec/pulse_train/tt
 
-.PHONY: all ctrl neuron test check crossings clean
+# benches are started by signoff as python3, so the project's environment comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv ctrl neuron test check crossings clean
 
 all: neuron
 
+# the packages that the project imports
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest klayout
+	touch $@
+
 ctrl: build/ctrl/lewleak_ctrl.sp
 
-build/ctrl/lewleak_ctrl.sp: rtl/lewleak_ctrl.sv flow/ctrl_netlist.py
+build/ctrl/lewleak_ctrl.sp: rtl/lewleak_ctrl.sv flow/ctrl_netlist.py $(VENV)/ready
 	$(PYTHON) flow/ctrl_netlist.py
 
-# whole neuron at typical, 20 us of the pulse train, and its waveform
+# whole neuron at typical, and its waveform
 neuron: ctrl
 	$(SIGNOFF) sim signoff/lewleak.toml pulse_train --corner tt
 	$(PYTHON) -m lewleak.plot $(NEURON_RUN)/train.dat build/plots/neuron_tt.png
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 check: ctrl test
@@ -26,7 +39,7 @@ check: ctrl test
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-# one-off runs outside CI: gate headroom, spread at the fast cold crossing, code error over mismatch
+# one-off runs outside CI (doc/one_off_runs.rst)
 crossings: ctrl
 	$(SIGNOFF) sim benches/crossings.toml vg_sweep --corner ss_hot_low_bcs --out build/crossings/vg_bcs
 	$(SIGNOFF) sim benches/crossings.toml vg_sweep --corner ss_hot_low_wcs --out build/crossings/vg_wcs
