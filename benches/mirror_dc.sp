@@ -1,7 +1,9 @@
 lewleak mirror dc
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vss vss 0 0
-iref vdd iref dc 1u
+* the reference has its own supply, so that i(vdd) is the bias overhead alone
+vref vref 0 dc {vdd} pwl(0 0 10u {vdd})
+iref vref iref dc 1u
 xdut vdd vss iref ib_in ib_srv ib_pre lewleak_mirror
 
 * outputs held at one pin voltage, swept below
