@@ -4,9 +4,4 @@
 .subckt lewleak_comparator vdd vss inp inn clk ib cmp
 xpre vdd vss inp inn ib outp outn lewleak_preamp
 xlat vdd vss outp outn clk cmp lewleak_latch
-
-* wire loads
-cwoutp outp vss 4f
-cwoutn outn vss 4f
-cwclk clk vss 5f
 .ends

@@ -16,8 +16,4 @@ xcd vg vss cap_cmim w=20u l=20u
 xcmem vmem vss cap_cmim w=30.7u l=30.7u
 
 xcmp vdd vss vmem vth clk ib_pre cmp lewleak_comparator
-
-* estimated wire loads
-cwvth vth vss 5f
-cwclk clk vss 10f
 .ends

@@ -46,11 +46,4 @@ xs4 p4 n2 vrest vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xs5 p5 n2 vrest vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xs6 p6 n2 vrest vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xs7 p7 n2 vrest vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* estimated wire loads
-cwvmem vmem vss 20f
-cwvg vg vss 15f
-cwg0 g0 vss 3f
-cwg1 g1 vss 5f
-cwg2 g2 vss 8f
 .ends

@@ -56,8 +56,4 @@ xd4 mid vg mid vss lewleak_leak_unit
 * about 100 fF more from vg to mid sets a left-half-plane zero near 750 kHz,
 * which buys about 18 deg of phase at the slow corner's 250 khz crossover
 xcz vg mid cap_cmim w=8u l=8u
-
-* estimated wire loads
-cwm m vss 10f
-cwmid mid vss 10f
 .ends
