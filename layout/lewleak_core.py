@@ -349,11 +349,13 @@ for row in (ring_bottom, ring_top):
     tie_strip(row.cell, ring_left, 0, ring_right, 0.6)
     row.up("vss", ring_left + 1.0, 0.3, landing=False)
 
-# preamp loads and the replica's resistors, interleaved ref, top, bottom
+# preamp loads and the replica's resistors, interleaved ref, top, bottom, with a shorted dummy at each end
 row = new_row("resistors")
 rppd(row, "pre_outp", "cm", **{key: size(preamp, "xr1")[key] for key in ("w", "l", "b")})
 rppd(row, "pre_outn", "cm", **{key: size(preamp, "xr2")[key] for key in ("w", "l", "b")})
 row.skip(1.0)
+reference = size("lewleak_replica", "xra1")
+rppd(row, "vss", "vss", w=reference["w"], l=reference["l"], b=reference["b"])
 chains = {"a": ["vtop", *(f"ra{n}" for n in range(1, 10)), "m"],
           "b": ["vtop", *(f"rb{n}" for n in range(1, 10)), "mid"],
           "c": ["mid", *(f"rc{n}" for n in range(1, 10)), "vrest"]}
@@ -362,6 +364,7 @@ for n in range(10):
         nodes = chains[chain][n:n + 2]
         values = size("lewleak_replica", f"xr{chain}{n + 1}")
         rppd(row, *(nodes if n % 2 else nodes[::-1]), w=values["w"], l=values["l"], b=values["b"])
+rppd(row, "vss", "vss", w=reference["w"], l=reference["l"], b=reference["b"])
 
 # servo amplifier, its miller cap and the gate-line decoupling over both rows
 row = new_row("servo_nmos")
@@ -408,29 +411,32 @@ for n, kind in enumerate(ORDER):
         unit(row, "vmem", GATES[kind], "vrest")
 tap_row("taps_end", 5, 13.0)
 
-# membrane, constant-capacitance dummies and the replica's zero cap over the units
+# membrane and the replica's zero cap over the units
 array = "lewleak_leak_array"
 cap(units[5], 3.0, "vmem", "vss", size("lewleak_core", "xcmem")["w"], size("lewleak_core", "xcmem")["l"])
 cap(units[19], 3.0, "vg", "mid", size("lewleak_replica", "xcz")["w"], size("lewleak_replica", "xcz")["l"])
-for k in range(1, 8):
-    cap(units[15], 2.0 + 8.8 * (k - 1), "vmem", f"p{k}", size(array, f"xc{k}")["w"], size(array, f"xc{k}")["l"])
 
-# array gate switches, dummy switches and code buffers
+# array switches in slots, each dummy switch's drain under the tab of its dummy cap
+# the dummy nodes stay a few um long, because their capacitance while the unit is on takes from tau(1)/tau(8)
+SLOT, SLOT_PITCH = 2.0, 8.8
 row = new_row("array_nmos")
-ptap(row)
-for k in range(3):
-    mos(row, "nmos", "vg", f"e{k}", f"g{k}", **sized(array, f"xt{k}n"))
-    mos(row, "nmos", f"g{k}", f"n{k}", "vss", **sized(array, f"xd{k}"))
-ptap(row)
+gate_switches = [[], ["xt0n", "xd0"], ["xt1n", "xd1"], ["xt2n", "xd2"], [], [], []]
 for k, code in enumerate((0, 1, 1, 2, 2, 2, 2), start=1):
+    row.x = SLOT + SLOT_PITCH * (k - 1) + 0.6 - 0.66
     mos(row, "nmos", f"p{k}", f"n{code}", "vrest", **sized(array, f"xs{k}"))
-ptap(row)
+    ptap(row)
+    for name in gate_switches[k - 1]:
+        bit = name[2]
+        nets = ("vg", f"e{bit}", f"g{bit}") if name.endswith("n") else (f"g{bit}", f"n{bit}", "vss")
+        mos(row, "nmos", *nets, **sized(array, name))
 
 row = new_row("array_pmos", well=True)
-ntap(row)
 for k in range(3):
+    row.x = SLOT + SLOT_PITCH * k + 2.6
     mos(row, "pmos", "vg", f"n{k}", f"g{k}", **sized(array, f"xt{k}p"))
-ntap(row)
+    ntap(row)
+for k in range(1, 8):
+    cap(row, SLOT + SLOT_PITCH * (k - 1), "vmem", f"p{k}", size(array, f"xc{k}")["w"], size(array, f"xc{k}")["l"])
 
 row = new_row("array_cells")
 buffers = []
@@ -517,7 +523,8 @@ for n, (assigned, spans, count) in enumerate(tracks):
     for x1, x2, net in spans:
         yt = snap(channel_y[n] + TRACK / 2 + assigned[net] * PITCH)
         track_y[n, net] = yt
-        rect(top, "Metal3", x1 - 0.2, yt - TRACK / 2, x2 + 0.2, yt + TRACK / 2)
+        stretch = max(0.2, (0.6 - (x2 - x1)) / 2)
+        rect(top, "Metal3", x1 - stretch, yt - TRACK / 2, x2 + stretch, yt + TRACK / 2)
         for r, x, yr, direction in channels[n][net]:
             ya = terminal_y(r, yr)
             if direction == "up":

@@ -17,7 +17,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 
 # the cut and marker layers only clutter a picture of this size
-hidden = {6, 19, 29, 49, 66, 125, 129, 63, 51, 52, 189, 40, 128, 111, 28, 14}
+hidden = {6, 19, 29, 49, 66, 125, 129, 63, 51, 52, 189, 40, 111, 28, 14}
 for layer in view.each_layer():
     if layer.source_layer in hidden:
         layer.visible = False
