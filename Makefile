@@ -8,7 +8,7 @@ NEURON_RUN := build/signoff/lewleak.sim.pulse_train/spec/pulse_train/tt
 # benches are started by signoff as python3, so the project's environment comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv ctrl neuron test check crossings clean
+.PHONY: all venv ctrl neuron test check crossings clean layout rules layout-plot
 
 all: neuron
 
@@ -33,11 +33,26 @@ neuron: ctrl
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: ctrl test
+check: ctrl test layout rules
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# the drawn core, its two kit rules measured by the project's own script, and its picture
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+CORE_GDS := build/layout/lewleak_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/lewleak_core.py $(wildcard circuits/lewleak_*.sp)
+	$(KLAYOUT) -r layout/lewleak_core.py
+
+rules: $(CORE_GDS) venv
+	$(PYTHON) layout/rules.py $(CORE_GDS)
+
+layout-plot: $(CORE_GDS)
+	$(KLAYOUT) -r layout/plot.py
 
 # one-off runs outside CI (doc/one_off_runs.rst)
 crossings: ctrl
