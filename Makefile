@@ -54,12 +54,19 @@ rules: $(CORE_GDS) venv
 layout-plot: $(CORE_GDS)
 	$(KLAYOUT) -r layout/plot.py
 
-# one-off runs outside CI (doc/one_off_runs.rst)
+# one-off runs outside CI (doc/one_off_runs.rst): each block's shortest bench at every crossing,
+# the gate headroom, and the code error over mismatch
+CROSSING_BENCHES := mirror_dc input_charge reset_switch comparator_decide ctrl_sequence leak_dc servo_loop servo_startup
+CROSSINGS = $(shell sed -n 's/^name = "\([sf][sf]_[^"]*\)"$$/\1/p' benches/crossings.toml | paste -sd, -)
+
 crossings: ctrl
-	$(SIGNOFF) sim benches/crossings.toml vg_sweep --corner ss_hot_low_bcs --out build/crossings/vg_bcs
-	$(SIGNOFF) sim benches/crossings.toml vg_sweep --corner ss_hot_low_wcs --out build/crossings/vg_wcs
-	$(SIGNOFF) sim benches/crossings.toml leak_dc --corner ff_cold_wcs --out build/crossings/leak_ff_cold
-	$(SIGNOFF) sim benches/crossings.toml tau_codes --corner tt --samples 10 --out build/crossings/tau_mismatch
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim benches/crossings.toml $$bench -j 3 --corner $(CROSSINGS) --out build/crossings/$$bench \
+			> build/crossings/$$bench.txt 2>&1; \
+	done
+	$(SIGNOFF) sim benches/crossings.toml vg_sweep -j 2 --corner ss_1v08_125_bcs,ss_1v08_125_wcs --out build/crossings/vg_sweep
+	$(SIGNOFF) sim benches/crossings.toml tau_codes -j 3 --corner tt --samples 10 --out build/crossings/tau_mismatch
 
 clean:
 	rm -rf build

@@ -1,19 +1,31 @@
-comparator decision time and preamp gain at 1 mV overdrive
+comparator decision time and preamp gain at 1 mV overdrive, through the core
 
 vdd vdd 0 {vdd}
 vdff vddf 0 {vdd}
 vss vss 0 0
-* mirror bank output, a sink and its drain capacitance
-iib ib vss dc 4u
-cib ib vss 50f
 
-* membrane at vth, threshold steps 1 mV either side
-vmem mems 0 0.25
-rmem mems mem 100k
-cmem mem 0 2p
-vleak mem inp 0
+* bias from the mirror bank, as in the neuron
+iref vdd iref dc 1u
+xmirror vdd vss iref ib_in ib_srv ib_pre lewleak_mirror
+* the input stage's sink is not needed here
+vibin ib_in vdd 0
+
+* rest and replica reference, code 1
+vrest_src vrest_s 0 0.2
+rrest vrest_s vrest 100
+vtop_src vtop_s 0 0.3
+rtop vtop_s vtop 100
+vcode code_s 0 0
+rcode0 code_s code0 1k
+rcode1 code_s code1 1k
+rcode2 code_s code2 1k
+
+* membrane forced through 100 kohm, threshold steps 1 mV either side of it
+* The leak divides the forced level, so the steps are set about the node's operating point.
+vmem mems 0 0.25125
+rmem mems vmem 100k
 vth ths 0 pwl(0 0.251 500n 0.251 501n 0.249 900n 0.249 901n 0.251 1300n 0.251 1301n 0.249)
-rth ths inn 1k
+rth ths vth 1k
 
 * single evaluations 400 ns apart so the preamp settles, then 50 MHz for the power figure
 vclk clks 0 pwl(0 {vdd} 400n {vdd} 401n 0 410n 0 411n {vdd} 800n {vdd} 801n 0 810n 0 811n {vdd}
@@ -21,16 +33,17 @@ vclk clks 0 pwl(0 {vdd} 400n {vdd} 401n 0 410n 0 411n {vdd} 800n {vdd} 801n 0 81
 + 1700n {vdd} 1701n 0 1710n 0 1711n {vdd} 1720n {vdd}) r=1700n
 rclk clks clk 50
 
-* the comparator sits inside the core cell, so its own file is read here
-.include circuits/lewleak_comparator.sp
-xdut vdd vss inp inn clk ib cmp lewleak_comparator
+xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 ib_srv ib_pre cmp lewleak_core
 xff q qn clk cmp vddf vddf vss sg13g2_dfrbp_1
 
 .control
-save v(clk) v(cmp) v(q) v(xdut.outp) v(xdut.outn) v(vdd) i(vdd) i(vleak) i(vclk) v(clks)
+save v(clk) v(cmp) v(q) v(xcore.xcmp.outp) v(xcore.xcmp.outn) v(vdd) i(vdd) i(vclk) v(clks) v(vmem)
 op
-let leakpa = i(vleak) * 1e12
-echo "inp_leak_pa = $&leakpa"
+let vm = v(vmem)
+let up = vm + 1m
+let down = vm - 1m
+echo "vmem_v = $&vm"
+alter @vth[pwl] = [ 0 $&up 500n $&up 501n $&down 900n $&down 901n $&up 1300n $&up 1301n $&down ]
 tran 0.05n 1960n 0 0.5n
 
 meas tran supply find v(vdd) at=100n
@@ -52,10 +65,10 @@ let delays[2] = tcmp3 - tclk3
 let decide = vecmax(delays) * 1e9
 
 * settled preamp output just before an evaluation
-meas tran upos find v(xdut.outp) at=795n
-meas tran uneg find v(xdut.outn) at=795n
-meas tran dpos find v(xdut.outp) at=1195n
-meas tran dneg find v(xdut.outn) at=1195n
+meas tran upos find v(xcore.xcmp.outp) at=795n
+meas tran uneg find v(xcore.xcmp.outn) at=795n
+meas tran dpos find v(xcore.xcmp.outp) at=1195n
+meas tran dneg find v(xcore.xcmp.outn) at=1195n
 let gain = ((upos - uneg) - (dpos - dneg)) / 2m
 let cm = (upos + uneg) / 2
 

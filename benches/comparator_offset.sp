@@ -1,59 +1,62 @@
-comparator input offset and hysteresis on a slow membrane ramp
+comparator input offset and hysteresis on a slow membrane ramp, through the core
 
 vdd vdd 0 {vdd}
 vdff vddf 0 {vdd}
 vss vss 0 0
-* mirror bank output, a sink and its drain capacitance
-iib ib vss dc 4u
-cib ib vss 50f
 
-* coarse membrane ramp, 15 mV either side of vth at 40 mV/us
-vmem mems 0 pwl(0 0.235 0.2u 0.235 0.95u 0.265 1.15u 0.265 1.9u 0.235)
-rmem mems inp 100k
-cmem inp 0 2p
+* bias from the mirror bank, as in the neuron
+iref vdd iref dc 1u
+xmirror vdd vss iref ib_in ib_srv ib_pre lewleak_mirror
+* the input stage's sink is not needed here
+vibin ib_in vdd 0
+
+* rest and replica reference, code 1
+vrest_src vrest_s 0 0.2
+rrest vrest_s vrest 100
+vtop_src vtop_s 0 0.3
+rtop vtop_s vtop 100
+vcode code_s 0 0
+rcode0 code_s code0 1k
+rcode1 code_s code1 1k
+rcode2 code_s code2 1k
+
+* membrane ramp 10 mV either side of vth at 15 mV/us, up and down
+* The membrane is forced through 20 kohm against the core's own 2 pF and leak, so it lags the
+* source and the levels are read at the node.
+vmem mems 0 pwl(0 0.24 0.2u 0.24 1.533u 0.26 1.633u 0.26 2.967u 0.24)
+rmem mems vmem 20k
 vth ths 0 0.25
-rth ths inn 1k
+rth ths vth 1k
 
 * clock held high for 200 ns so the latch starts in reset
-vclk clks 0 pulse({vdd} 0 200n 1n 1n 9n 20n)
+* Each edge is four linear segments, so that every segment end is a breakpoint and the
+* simulator steps through the latch's reset instead of over it.
+vclk clks 0 pwl(0 {vdd} 200n {vdd} 200.25n {0.75*vdd} 200.5n {0.5*vdd} 200.75n {0.25*vdd} 201n 0
++ 210n 0 210.25n {0.25*vdd} 210.5n {0.5*vdd} 210.75n {0.75*vdd} 211n {vdd} 220n {vdd}) r=200n
 rclk clks clk 50
 
 * sampling flip-flop, reset at power-up
 vrst rsts 0 pwl(0 0 100n 0 101n {vdd})
 rrst rsts rstb 1k
-* the comparator sits inside the core cell, so its own file is read here
-.include circuits/lewleak_comparator.sp
-xdut vdd vss inp inn clk ib cmp lewleak_comparator
+xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 ib_srv ib_pre cmp lewleak_core
 xff q qn clk cmp rstb vddf vss sg13g2_dfrbp_1
 
-.control
-save v(inp) v(q) v(vdd)
+* wiring between the blocks, as estimated in the neuron
+cwibpre ib_pre vss 5f
+cwibsrv ib_srv vss 5f
+cwcmp cmp vss 5f
 
-* coarse pass
-tran 0.05n 1.9u 0 0.2n
+.control
+save v(vmem) v(q) v(vdd)
+tran 0.05n 2.967u 0 0.5n
 meas tran supply find v(vdd) at=100n
 let vhalf = supply / 2
 meas tran tup when v(q)=$&vhalf rise=1 td=0.2u
-meas tran tdown when v(q)=$&vhalf fall=1 td=1u
+meas tran tdown when v(q)=$&vhalf fall=1 td=1.633u
 let tevalup = tup - 10.5n
 let tevaldown = tdown - 10.5n
-meas tran vup find v(inp) at=$&tevalup
-meas tran vdown find v(inp) at=$&tevaldown
-
-* fine pass, 3 mV either side of the coarse threshold at 5 mV/us
-* The membrane lags the source by 1 mV at this rate, so the levels are read at the node.
-let low = (vup + vdown) / 2 - 3m
-let high = low + 6m
-alter @vmem[pwl] = [ 0 $&low 0.4u $&low 1.6u $&high 1.9u $&high 3.1u $&low ]
-tran 0.05n 3.1u 0 0.2n
-meas tran supply find v(vdd) at=100n
-let vhalf = supply / 2
-meas tran tup when v(q)=$&vhalf rise=1 td=0.4u
-meas tran tdown when v(q)=$&vhalf fall=1 td=1.7u
-let tevalup = tup - 10.5n
-let tevaldown = tdown - 10.5n
-meas tran vup find v(inp) at=$&tevalup
-meas tran vdown find v(inp) at=$&tevaldown
+meas tran vup find v(vmem) at=$&tevalup
+meas tran vdown find v(vmem) at=$&tevaldown
 
 let offset = ((vup + vdown) / 2 - 0.25) * 1e3
 let hysteresis = (vup - vdown) * 1e3
