@@ -10,7 +10,7 @@ xreplica vtop vrest vg m mid vss lewleak_replica
 xservo vdd vss m mid vg ib_srv lewleak_servo_amp
 
 * gate-line decoupling against vmem steps through the array channels
-xcd vg vss cap_cmim w=20u l=20u
+xcd vg vss cap_cmim w=40u l=40u
 
 * membrane, sized so that the node totals 2.0 pF with one unit on
 xcmem vmem vss cap_cmim w=30.7u l=30.7u
