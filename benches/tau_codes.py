@@ -23,6 +23,58 @@ wrdata cmem%d.dat yi
     return float(table["yi"][0]) / (2 * np.pi * frequency)
 
 
+def lock():
+    """Lock error and the code-1 unit against the replica's mean unit, from four operating points.
+
+    vmem is held by a bench source at v(m), so the unit sees the replica's drain voltage, and then
+    at rest for the offset current. A last point pulls vg to ground through a bench resistor,
+    which turns the replica off and leaves only the divider on vtop.
+    """
+    body = stimulus.idle_neuron(1) + """
+vforce vforce_s 0 %g
+rforce vforce_s xneuron.vmem 1
+vhold vhold_s 0 0
+rhold vhold_s xneuron.xcore.vg 1e15
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let top = v(vtop)
+let rest = v(vrest)
+let m = v(xneuron.xcore.m)
+let mid = v(xneuron.xcore.mid)
+let itop = -vtop_src#branch
+wrdata lock1.dat top rest m mid itop
+alter vforce dc = m
+op
+let vunit = v(xneuron.vmem) - v(vrest)
+let iunit = -vforce#branch
+wrdata lock2.dat vunit iunit
+alter vforce dc = v(vrest)
+op
+let irest = -vforce#branch
+let vrest0 = v(xneuron.vmem) - v(vrest)
+wrdata lock3.dat irest vrest0
+alter rhold = 1
+op
+let idiv = -vtop_src#branch
+let vdiv = v(vtop) - v(vrest)
+let vgoff = v(xneuron.xcore.vg)
+wrdata lock4.dat idiv vdiv vgoff
+.endc
+""" % (stimulus.V_REST + 0.05)
+    spice.run("lock", body)
+    point = {}
+    for k in (1, 2, 3, 4):
+        table = spice.read_table(spice.corner()["dir"] / ("lock%d.dat" % k))
+        point.update((name, float(column[0])) for name, column in table.items())
+    if abs(point["vgoff"]) > 1e-3 or abs(point["vrest0"]) > 1e-4:
+        raise ValueError("a bench source did not hold its node")
+    ratio = measure.unit_ratio(point["top"], point["rest"], point["m"], point["itop"],
+                               point["vdiv"], point["idiv"], point["vunit"], point["iunit"], point["irest"])
+    return point["m"] - point["mid"], ratio
+
+
 def main():
     taus = {}
     rest = {}
@@ -37,6 +89,8 @@ def main():
         cmem_code8_pf=capacitance(8) * 1e12,
         rest_offset_mv=1e3 * max(rest.values(), key=abs),
     )
+    error, ratio = lock()
+    spice.report(lock_error_mv=1e3 * error, unit_ratio=ratio)
     for n in range(2, 8):
         print("tau_code%d_us = %.6g" % (n, taus[n] * 1e6))
 

@@ -209,3 +209,53 @@ def drift(taus, reference=27):
     if reference not in taus or len(taus) < 2:
         raise ValueError("need the reference temperature and at least one more")
     return max(abs(tau / taus[reference] - 1) for tau in taus.values())
+
+
+def unit_ratio(v_top, v_rest, v_m, i_top, v_divider, i_divider, v_unit, i_unit, i_unit_rest=0.0,
+               replica_units=8):
+    """Conductance of one array unit against the replica's mean unit, from operating points.
+
+    i_top is the vtop current with the servo locked (r_ref and divider), i_divider the vtop
+    current with the replica off at v_divider across the divider, and i_unit the current of
+    the unit at v_unit across it, less i_unit_rest at zero volts across.
+    """
+    figures = np.array([v_top, v_rest, v_m, i_top, v_divider, i_divider, v_unit, i_unit, i_unit_rest],
+                       dtype=float)
+    if not np.all(np.isfinite(figures)):
+        raise ValueError("operating point holds a non-finite value")
+    if v_divider <= 0 or i_divider <= 0 or not v_rest < v_m < v_top or v_unit <= 0:
+        raise ValueError("operating point is not a locked replica")
+    i_ref = i_top - (v_top - v_rest) * i_divider / v_divider
+    i_unit = i_unit - i_unit_rest
+    if not i_ref > 0 or not i_unit > 0:
+        raise ValueError("replica or unit carries no current")
+    g_replica = i_ref / (replica_units * (v_m - v_rest))
+    return (i_unit / v_unit) / g_replica
+
+
+def spread_shares(values, terms):
+    """Least-squares split of the variance of values over named terms.
+
+    values and each series in terms hold one number a sample. Returns a mapping of each
+    term to (slope, share of the variance) and 'remainder' to (0, the unexplained share).
+    Shares come from the fitted slopes, so they sum to one only for uncorrelated terms.
+    """
+    y = np.asarray(values, dtype=float)
+    names = list(terms)
+    if not names:
+        raise ValueError("need at least one term")
+    columns = _arrays(y, *(terms[name] for name in names), minimum=len(names) + 3)
+    y = columns[0]
+    x = np.column_stack(columns[1:])
+    total = y.var()
+    if not total > 0:
+        raise ValueError("values do not vary")
+    design = np.column_stack([np.ones(len(y)), x - x.mean(axis=0)])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError("terms are constant or repeat one another")
+    slopes = np.linalg.lstsq(design, y, rcond=None)[0][1:]
+    shares = {name: (float(slope), float(slope ** 2 * x[:, k].var() / total))
+              for k, (name, slope) in enumerate(zip(names, slopes))}
+    residual = y - y.mean() - (x - x.mean(axis=0)) @ slopes
+    shares["remainder"] = (0.0, float(residual.var() / total))
+    return shares

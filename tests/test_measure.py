@@ -182,3 +182,75 @@ def test_drift_picks_the_worst_temperature_either_order():
     assert measure.drift({-40: 0.85, 27: 1.0, 125: 1.12}) == pytest.approx(0.15)
     with pytest.raises(ValueError):
         measure.drift({-40: 1.0, 125: 1.0})
+
+
+def locked_replica(g_unit=275e-9, r_ref=500e3, r_divider=1e6, offset=0.0):
+    # vtop 0.3 V, vrest 0.2 V, m locked at the divider's 0.25 V
+    i_ref = 0.05 / r_ref
+    i_top = i_ref + 0.1 / r_divider
+    return dict(v_top=0.3, v_rest=0.2, v_m=0.25, i_top=i_top, v_divider=0.1, i_divider=0.1 / r_divider,
+                v_unit=0.05, i_unit=g_unit * 0.05 + offset, i_unit_rest=offset)
+
+
+def test_unit_ratio_of_a_known_replica():
+    # replica mean unit 1 / (8 x 500 kohm) = 250 nS
+    assert measure.unit_ratio(**locked_replica()) == pytest.approx(1.1, rel=1e-9)
+    assert measure.unit_ratio(**locked_replica(g_unit=125e-9)) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_unit_ratio_removes_divider_and_rest_current():
+    plain = measure.unit_ratio(**locked_replica(r_divider=2e6))
+    shifted = measure.unit_ratio(**locked_replica(r_divider=2e6, offset=-1e-9))
+    assert plain == pytest.approx(1.1, rel=1e-9)
+    assert shifted == pytest.approx(plain, rel=1e-9)
+
+
+def test_unit_ratio_rejects_a_replica_off_or_garbled():
+    with pytest.raises(ValueError):
+        measure.unit_ratio(**dict(locked_replica(), v_m=0.3))
+    with pytest.raises(ValueError):
+        measure.unit_ratio(**dict(locked_replica(), i_top=0.09e-6))
+    with pytest.raises(ValueError):
+        measure.unit_ratio(**dict(locked_replica(), i_unit=float("nan")))
+    with pytest.raises(ValueError):
+        measure.unit_ratio(**dict(locked_replica(), v_divider=0.0))
+
+
+def test_spread_shares_of_known_terms():
+    rng = np.random.default_rng(3)
+    lock = rng.normal(0, 1.0, 400)
+    ratio = rng.normal(0, 0.5, 400)
+    rest = rng.normal(0, 0.25, 400)
+    values = 0.04 * lock - 1.0 * ratio * 0.01 + 0.01 * rest
+    shares = measure.spread_shares(values, {"lock": lock, "ratio": ratio})
+    # variances 16e-4, 0.25e-4 and 0.0625e-4 of 16.3125e-4 in all
+    assert shares["lock"][0] == pytest.approx(0.04, rel=0.02)
+    assert shares["ratio"][0] == pytest.approx(-0.01, rel=0.05)
+    assert shares["lock"][1] == pytest.approx(16 / 16.3125, abs=0.02)
+    assert shares["ratio"][1] == pytest.approx(0.25 / 16.3125, abs=0.005)
+    assert shares["remainder"][1] == pytest.approx(0.0625 / 16.3125, abs=0.002)
+
+
+def test_spread_shares_follow_the_terms_in_either_order():
+    rng = np.random.default_rng(5)
+    small, large = rng.normal(0, 1, 200), rng.normal(0, 1, 200)
+    values = 0.3 * small + 2.0 * large
+    forward = measure.spread_shares(values, {"small": small, "large": large})
+    backward = measure.spread_shares(values, {"large": large, "small": small})
+    for shares in (forward, backward):
+        assert shares["large"][1] > 0.9 > 0.1 > shares["small"][1]
+        assert shares["large"][0] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_spread_shares_reject_bad_input():
+    values = np.arange(10.0)
+    with pytest.raises(ValueError):
+        measure.spread_shares(values, {"flat": np.ones(10)})
+    with pytest.raises(ValueError):
+        measure.spread_shares(values, {"short": np.arange(9.0)})
+    with pytest.raises(ValueError):
+        measure.spread_shares(np.ones(10), {"term": np.arange(10.0)})
+    with pytest.raises(ValueError):
+        measure.spread_shares(values, {"term": np.append(np.arange(9.0), np.nan)})
+    with pytest.raises(ValueError):
+        measure.spread_shares(values, {})
