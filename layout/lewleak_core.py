@@ -67,13 +67,31 @@ def microns(value):
 
 
 SIZES = {}
-for block in ("lewleak_core", "lewleak_leak_unit", "lewleak_leak_array", "lewleak_replica", "lewleak_servo_amp", "lewleak_preamp",
+for block in ("lewleak_core", "lewleak_leak_unit", "lewleak_leak_array", "lewleak_replica", "lewleak_preamp",
               "lewleak_latch"):
     SIZES[block] = read_sizes(f"circuits/{block}.sp")
 
 
 def size(block, name):
     return SIZES[block][name]
+
+
+def devices(block, prefix, ports):
+    """The devices of a subcircuit, with its ports named as at its instance and its own nets prefixed."""
+    text = re.sub(r"\n\+", " ", open(f"circuits/{block}.sp").read())
+    found = re.search(rf"^\.subckt\s+{block}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    rename = dict(zip(found.group(1).split(), ports))
+    listed = []
+    for line in found.group(2).splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        model = next(word for word in words if word in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"))
+        end = words.index(model)
+        nets = [rename.get(net, f"{prefix}_{net}") for net in words[1:end]]
+        values = dict(word.split("=", 1) for word in words[end + 1:] if "=" in word)
+        listed.append((words[0].lower(), model, nets, values))
+    return listed
 
 
 # rows of devices, each terminal jogging to the channel above (up) or below (down)
@@ -279,7 +297,7 @@ def tap_row(name, count, spacing):
     return row
 
 
-preamp, latch, servo = "lewleak_preamp", "lewleak_latch", "lewleak_servo_amp"
+preamp, latch = "lewleak_preamp", "lewleak_latch"
 
 
 def half(block, name):
@@ -349,7 +367,8 @@ for row in (ring_bottom, ring_top):
     tie_strip(row.cell, ring_left, 0, ring_right, 0.6)
     row.up("vss", ring_left + 1.0, 0.3, landing=False)
 
-# preamp loads and the replica's resistors, interleaved ref, top, bottom, with a shorted dummy at each end
+# preamp loads, the replica's resistors interleaved ref, top, bottom with a shorted dummy at each end,
+# and the servo's nulling resistor
 row = new_row("resistors")
 rppd(row, "pre_outp", "cm", **{key: size(preamp, "xr1")[key] for key in ("w", "l", "b")})
 rppd(row, "pre_outn", "cm", **{key: size(preamp, "xr2")[key] for key in ("w", "l", "b")})
@@ -365,31 +384,47 @@ for n in range(10):
         values = size("lewleak_replica", f"xr{chain}{n + 1}")
         rppd(row, *(nodes if n % 2 else nodes[::-1]), w=values["w"], l=values["l"], b=values["b"])
 rppd(row, "vss", "vss", w=reference["w"], l=reference["l"], b=reference["b"])
+row.skip(1.0)
+servo_devices = devices("lewleak_servo_amp", "servo", ["vdd", "vss", "m", "mid", "vg", "ib_srv"])
+resistors = [(nets, values) for name, model, nets, values in servo_devices if model == "rppd"]
+for n, (nets, values) in enumerate(resistors):
+    rppd(row, *(nets[:2] if n % 2 == 0 else nets[1::-1]), w=values["w"], l=values["l"], b=values.get("b", "0"))
 
-# servo amplifier, its miller cap and the gate-line decoupling over both rows
+# servo amplifier, taken from its schematic, its input pair common-centroid, and its miller cap and
+# the gate-line decoupling over both rows
+PAIR = ("xp1", "xp2")
 row = new_row("servo_nmos")
 ptap(row)
-mos(row, "nmos", "x2", "x2", "vss", **sized(servo, "xn3"))
-mos(row, "nmos", "x1", "x2", "vss", **sized(servo, "xn4"))
+tapped = row.x
+for name, model, nets, values in servo_devices:
+    if model == "sg13_lv_nmos":
+        if row.x - tapped > 12.0:
+            ptap(row)
+            tapped = row.x
+        mos(row, "nmos", *nets[:3], w=values["w"], l=values["l"], ng=values.get("ng", "1"))
 ptap(row)
-mos(row, "nmos", "vg", "x1", "vss", **sized(servo, "xn6a"))
-mos(row, "nmos", "vg", "x1", "vss", **sized(servo, "xn6b"))
-ptap(row)
-rppd(row, "vg", "rz", **{key: size(servo, "xrz")[key] for key in ("w", "l", "b")}, across=True)
-cap(row, 14.0, "vg", "vss", size("lewleak_core", "xcd")["w"], size("lewleak_core", "xcd")["l"])
-cap(row, 38.0, "rz", "x1", size(servo, "xcc")["w"], size(servo, "xcc")["l"])
+overlay = 3.0
+for name, model, nets, values in [("xcd", "cap_cmim", ["vg", "vss"], size("lewleak_core", "xcd"))] + servo_devices:
+    if model == "cap_cmim":
+        cap(row, overlay, *nets, values["w"], values["l"])
+        overlay += microns(values["w"]) + 3.2
 
 row = new_row("servo_pmos", well=True)
 ntap(row)
-mos(row, "pmos", "ib_srv", "ib_srv", "vdd", **sized(servo, "xpb"))
-mos(row, "pmos", "servo_tail", "ib_srv", "vdd", **sized(servo, "xpt"))
-mos(row, "pmos", "vg", "ib_srv", "vdd", **sized(servo, "xpl"))
+pair = {}
+for name, model, nets, values in servo_devices:
+    if model == "sg13_lv_pmos" and name in PAIR:
+        pair[name] = (nets, {"w": f"{microns(values['w']) / 2:g}u", "l": values["l"],
+                             "ng": str(max(1, int(values.get("ng", "1")) // 2))})
+    elif model == "sg13_lv_pmos":
+        mos(row, "pmos", *nets[:3], w=values["w"], l=values["l"], ng=values.get("ng", "1"))
 ntap(row)
-mos(row, "pmos", "x1", "m", "servo_tail", **half(servo, "xp1"))
-mos(row, "pmos", "x2", "mid", "servo_tail", **half(servo, "xp2"))
-ntap(row)
-mos(row, "pmos", "x2", "mid", "servo_tail", **half(servo, "xp2"))
-mos(row, "pmos", "x1", "m", "servo_tail", **half(servo, "xp1"))
+for name in (PAIR[0], PAIR[1], None, PAIR[1], PAIR[0]):
+    if name is None:
+        ntap(row)
+    else:
+        nets, values = pair[name]
+        mos(row, "pmos", *nets[:3], **values)
 ntap(row)
 
 # leak units: array (vmem) and replica (m) interleaved, mid-side gate dummies, dummies at the ends
@@ -413,7 +448,7 @@ tap_row("taps_end", 5, 13.0)
 
 # membrane and the replica's zero cap over the units
 array = "lewleak_leak_array"
-cap(units[5], 3.0, "vmem", "vss", size("lewleak_core", "xcmem")["w"], size("lewleak_core", "xcmem")["l"])
+cap(units[8], 3.0, "vmem", "vss", size("lewleak_core", "xcmem")["w"], size("lewleak_core", "xcmem")["l"])
 cap(units[19], 3.0, "vg", "mid", size("lewleak_replica", "xcz")["w"], size("lewleak_replica", "xcz")["l"])
 
 # array switches in slots, each dummy switch's drain under the tab of its dummy cap
@@ -457,24 +492,53 @@ for n, row in enumerate(rows):
         for net, xp in plates:
             channels[n][net].append((n, snap(xp), None, "down"))
 
-# trunks: Metal4 verticals beside the rows for nets in several channels and for ports
-# vmem runs between vss and vrest, and clk and the code lines keep to the other side
-LEFT = ["vss", "vmem", "vrest", "vth", "m", "mid", "vtop"]
-RIGHT = ["clk", "code0", "code1", "code2", "cmp", "ib_pre", "ib_srv", "vg", "vdd"]
+# trunks: Metal4 verticals joining a net's tracks in several channels
+# supply, reference and digital ports run beside the rows, vss and vrest next to the analog side;
+# every other net gets a local trunk near its own jogs where Metal4 is free, so it stays short
+LEFT = ["vss", "vrest", "vth", "vtop"]
+RIGHT = ["clk", "code0", "code1", "code2", "cmp", "ib_pre", "ib_srv", "vdd"]
 left = min(row.cell.dbbox().left for row in rows) - 1.5
 right = max(row.cell.dbbox().right for row in rows) + 1.5
-crossing = {net for net in set().union(*channels) if sum(net in channel for channel in channels) > 1}
-trunked = LEFT + RIGHT + sorted(crossing - set(LEFT) - set(RIGHT))
+spread = {net: [n for n, channel in enumerate(channels) if net in channel] for net in set().union(*channels)}
+
+taken_channel, taken_row = defaultdict(list), defaultdict(list)
+for n, row in enumerate(rows):
+    for net, x, y, direction in row.terminals:
+        if direction == "down":
+            taken_row[n].append((x - 0.2, x + 0.2, net))
+            taken_channel[n].append((x - 0.2, x + 0.2, net))
+    for cell, x0, plates in row.caps:
+        for net, xp in plates:
+            taken_channel[n].append((xp - 0.2, xp + 0.2, net))
+
+
+def local_trunk(net):
+    first, last = spread[net][0], spread[net][-1]
+    reach = TRUNK / 2 + 0.21
+    blocked = [(a, b) for c in range(first, last + 1) for a, b, _ in taken_channel[c]]
+    blocked += [(a, b) for r in range(first, last) for a, b, _ in taken_row[r]]
+    xs = sorted(x for c in spread[net] for _, x, _, _ in channels[c][net])
+    middle = xs[len(xs) // 2]
+    for step in range(4000):
+        for x in (snap(middle + step * 0.05), snap(middle - step * 0.05)):
+            if left < x < right and all(x + reach <= a or x - reach >= b for a, b in blocked):
+                for c in range(first, last + 1):
+                    taken_channel[c].append((x - TRUNK / 2, x + TRUNK / 2, net))
+                for r in range(first, last):
+                    taken_row[r].append((x - TRUNK / 2, x + TRUNK / 2, net))
+                return x
+    return None
+
+
 trunk_x = {}
-for net in trunked:
-    if net in LEFT:
-        side = "left"
-    elif net in RIGHT:
-        side = "right"
-    else:
-        xs = [x for channel in channels for _, x, _, _ in channel.get(net, [])]
-        side = "left" if sum(xs) / len(xs) < (left + right) / 2 else "right"
-    taken = sum(1 for other in trunk_x.values() if (other < left) == (side == "left"))
+for net in sorted((net for net in spread if len(spread[net]) > 1 and net not in LEFT + RIGHT),
+                  key=lambda net: (spread[net][0] - spread[net][-1], net)):
+    trunk_x[net] = local_trunk(net)
+for net in LEFT + RIGHT + sorted(net for net, x in trunk_x.items() if x is None):
+    xs = [x for c in spread[net] for _, x, _, _ in channels[c][net]]
+    side = "left" if net in LEFT or (net not in RIGHT and sum(xs) / len(xs) < (left + right) / 2) else "right"
+    beside = [x for x in trunk_x.values() if x is not None and (x < left if side == "left" else x > right)]
+    taken = len(beside)
     trunk_x[net] = snap(left - (taken + 1) * PITCH if side == "left" else right + (taken + 1) * PITCH)
 
 tracks = []
@@ -498,7 +562,7 @@ for channel in channels:
 
 # stack rows and channels upwards
 y = 0.0
-channel_y, row_y = [], []
+channel_y, row_y, bodies = [], [], []
 for n, row in enumerate(rows + [None]):
     assigned, spans, count = tracks[n]
     channel_y.append(y + MARGIN)
@@ -509,7 +573,12 @@ for n, row in enumerate(rows + [None]):
     row_y.append(snap(y - box.bottom))
     top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(0, row_y[-1])))
     for cell, x, plates in row.caps:
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y - 0.45))))
+        place = db.DTrans(snap(x), snap(y - 0.45))
+        body = cell.dbbox().transformed(place).enlarged(1.0, 1.0)
+        if any(body.overlaps(other) for other in bodies):
+            raise RuntimeError(f"{cell.name} overlaps another cap")
+        bodies.append(body)
+        top.insert(db.DCellInstArray(cell.cell_index(), place))
     y += box.height()
 
 
