@@ -35,7 +35,4 @@ xrz6 rz5 rz6 vss rppd w=0.5u l=100u b=0
 xrz7 rz6 rz vss rppd w=0.5u l=100u b=0
 xcc rz x1 cap_cmim w=30u l=30u
 
-* estimated wire loads
-cwx1 x1 vss 10f
-cwout out vss 20f
 .ends
