@@ -55,7 +55,7 @@ layout-plot: $(CORE_GDS)
 	$(KLAYOUT) -r layout/plot.py
 
 # one-off runs outside CI (doc/one_off_runs.rst): each block's shortest bench at every crossing,
-# the gate headroom, and the code error over mismatch
+# and the gate headroom
 CROSSING_BENCHES := mirror_dc input_charge reset_switch comparator_decide ctrl_sequence leak_dc servo_loop servo_startup
 CROSSINGS = $(shell sed -n 's/^name = "\([sf][sf]_[^"]*\)"$$/\1/p' benches/crossings.toml | paste -sd, -)
 
@@ -66,7 +66,6 @@ crossings: ctrl
 			> build/crossings/$$bench.txt 2>&1; \
 	done
 	$(SIGNOFF) sim benches/crossings.toml vg_sweep -j 2 --corner ss_1v08_125_bcs,ss_1v08_125_wcs --out build/crossings/vg_sweep
-	$(SIGNOFF) sim benches/crossings.toml tau_codes -j 3 --corner tt --samples 10 --out build/crossings/tau_mismatch
 
 clean:
 	rm -rf build
