@@ -12,9 +12,9 @@ xservo vdd vss m mid vg ib_srv lewleak_servo_amp
 * gate-line decoupling against vmem steps through the array channels
 xcd vg vss cap_cmim w=40u l=40u
 
-* membrane, sized with the extracted wiring of vmem (about 110 fF) so that the node totals
-* 2.0 pF with one unit on (doc/notes/extracted_code_ratio.rst)
-xcmem vmem vss cap_cmim w=29.6u l=29.6u
+* membrane, sized on the extracted core so that tau(1) and tau(8) clear their bounds by the same
+* margin, because the wiring of vmem (about 110 fF) is known only after extraction
+xcmem vmem vss cap_cmim w=30.15u l=30.15u
 
 xcmp vdd vss vmem vth clk ib_pre cmp lewleak_comparator
 .ends
