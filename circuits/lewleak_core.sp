@@ -13,8 +13,8 @@ xservo vdd vss m mid vg ib_srv lewleak_servo_amp
 xcd vg vss cap_cmim w=40u l=40u
 
 * membrane, sized on the extracted core so that tau(1) and tau(8) clear their bounds by the same
-* margin, because the wiring of vmem (about 110 fF) is known only after extraction
-xcmem vmem vss cap_cmim w=30.15u l=30.15u
+* margin, because the wiring of vmem is known only after extraction
+xcmem vmem vss cap_cmim w=30.12u l=30.12u
 
 xcmp vdd vss vmem vth clk ib_pre cmp lewleak_comparator
 .ends
