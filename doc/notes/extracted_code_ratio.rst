@@ -17,3 +17,42 @@ The dummy caps now lie over the array's switch rows, each with its bottom-plate 
 of its own switch, so every dummy node is a few microns long. τ(1)/τ(8) became 8.15. The membrane
 cap_cmim was then resized from 30.7 um to 29.6 um square, and the extracted core gives τ(1) =
 8.08 us and τ(8) = 0.991 us with 2.03 pF (about 0.9 % margin at each end) at tt.
+
+Resizing after the servo amplifier changed
+------------------------------------------
+
+The servo amplifier was resized after this, and the core's inner nets were given local trunks.
+The same tau_codes run on the extracted core at tt then gave τ(1) = 7.87 us, below its 8 us
+bound, and τ(8) = 0.966 us, with 1.99 pF on vmem against 2.03 pF before. The ratio τ(1)/τ(8)
+held at 8.15, so only the scale had moved, mostly with the capacitance. C_mem was enlarged to 30.15 um square
+(τ(1) = 8.09 us, τ(8) = 0.992 us) and then trimmed to 30.12 um square, which centres the range.
+
+.. list-table:: tau_codes at tt on the extracted core
+   :header-rows: 1
+
+   * - C_mem
+     - τ(1)
+     - τ(8)
+     - Total on vmem
+     - Code error
+   * - 29.6 um
+     - 7.875 us
+     - 0.966 us
+     - 1.985 pF
+     - 1.85 %
+   * - 30.15 um
+     - 8.086 us
+     - 0.992 us
+     - 2.035 pF
+     - 1.82 %
+   * - 30.12 um
+     - 8.075 us
+     - 0.991 us
+     - 2.033 pF
+     - 1.82 %
+
+With 30.12 um both ends clear their bounds by 0.9 %. The wiring capacitors that extraction puts on
+vmem in this netlist sum to 76 fF, 49 fF of it to the supplies and vrest and 26 fF to other nets (9 fF to the
+switched gate lines, 2 fF to the buffered code lines and none to the clock). τ(1) and τ(8) move
+by about 0.055 % for each femtofarad on vmem, so C_mem must be trimmed again whenever the servo,
+the array or the routing of vmem changes.
