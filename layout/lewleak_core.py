@@ -390,18 +390,20 @@ resistors = [(nets, values) for name, model, nets, values in servo_devices if mo
 for n, (nets, values) in enumerate(resistors):
     rppd(row, *(nets[:2] if n % 2 == 0 else nets[1::-1]), w=values["w"], l=values["l"], b=values.get("b", "0"))
 
-# servo amplifier, taken from its schematic, its input pair common-centroid, and its miller cap and
-# the gate-line decoupling over both rows
+# servo amplifier, taken from its schematic, its input pair and load mirror common-centroid, and its
+# miller cap and the gate-line decoupling over both rows
 PAIR = ("xp1", "xp2")
+LOAD = ("xn3a", "xn4a", "xn4b", "xn3b")
 row = new_row("servo_nmos")
 ptap(row)
 tapped = row.x
-for name, model, nets, values in servo_devices:
-    if model == "sg13_lv_nmos":
-        if row.x - tapped > 12.0:
-            ptap(row)
-            tapped = row.x
-        mos(row, "nmos", *nets[:3], w=values["w"], l=values["l"], ng=values.get("ng", "1"))
+nmos = [device for device in servo_devices if device[1] == "sg13_lv_nmos"]
+nmos.sort(key=lambda device: LOAD.index(device[0]) if device[0] in LOAD else len(LOAD))
+for name, model, nets, values in nmos:
+    if row.x - tapped > 12.0:
+        ptap(row)
+        tapped = row.x
+    mos(row, "nmos", *nets[:3], w=values["w"], l=values["l"], ng=values.get("ng", "1"))
 ptap(row)
 overlay = 3.0
 for name, model, nets, values in [("xcd", "cap_cmim", ["vg", "vss"], size("lewleak_core", "xcd"))] + servo_devices:
