@@ -25,7 +25,7 @@ xn6d n6c x1 vss vss sg13_lv_nmos w=2u l=10u ng=1
 
 * miller compensation
 * rz is about 360 kohm, several times 1/gm2 (near 100 kohm at tt), so the zero lies in the
-* left half plane near 0.4 MHz and offsets the pole of the gate line's 3 to 4 pF
+* left half plane near 0.4 MHz and offsets the pole of the gate line's 4 to 5 pF
 xrz1 out rz1 vss rppd w=0.5u l=100u b=0
 xrz2 rz1 rz2 vss rppd w=0.5u l=100u b=0
 xrz3 rz2 rz3 vss rppd w=0.5u l=100u b=0
