@@ -5,10 +5,31 @@ from lewleak import measure, spice, stimulus
 STOP = 30e-6
 RAMP = 1e-6
 BAND = 1e-3
+SEGMENTS = 200
+
+
+def supplies():
+    """The supply and reference ramps of stimulus.supplies, each drawn as SEGMENTS pieces of its line.
+
+    Every piece ends in a breakpoint, which holds the step near 5 ns while the supply comes up and
+    leaves the 50 ns limit for the settling after it. With the ramp as one piece the schematic
+    stopped at fs, 1.32 V, -40 C on the stopped clock's node (doc/notes/servo_startup_clock_node.rst).
+    """
+    text = stimulus.supplies(RAMP)
+    for line, level in (("vdd vdd 0 pwl(0 0 %g {vdd})" % RAMP, "{%g*vdd}"),
+                        ("iref vdd iref pwl(0 0 %g 1u)" % RAMP, "%gu")):
+        if line not in text:
+            raise ValueError("supply ramp %r not found" % line)
+        points = " ".join(("%g " + level) % (RAMP * k / SEGMENTS, k / SEGMENTS) for k in range(SEGMENTS + 1))
+        text = text.replace(line, "%s pwl(%s)" % (line.split(" pwl(")[0], points))
+    return text
 
 
 def main():
-    body = stimulus.idle_neuron(1, ramp=RAMP) + """
+    idle = stimulus.idle_neuron(1, ramp=RAMP)
+    if stimulus.supplies(RAMP) not in idle:
+        raise ValueError("the idle neuron's supplies are not stimulus.supplies")
+    body = idle.replace(stimulus.supplies(RAMP), supplies()) + """
 .control
 set wr_singlescale
 set wr_vecnames
