@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -80,31 +81,51 @@ def run(name, body, temp=None, cells=None, top=True, timeout=1800):
 
 
 # step limits of a clocked whole-neuron run, tried in turn when ngspice stops with a timestep failure
-CLOCKED_STEP_LIMITS = (0.5e-9, 0.35e-9)
+CLOCKED_STEP_LIMITS = (2e-9, 1e-9)
+
+ClockedRun = namedtuple("ClockedRun", "log step_limit accepted_points")
 
 
 def run_clocked(name, body, stop, timeout=2700):
     """Run a whole-neuron transient with its clock running; body's .control holds {tran}.
 
-    reltol=1e-3 is ample for the whole-neuron figures and halves the run time against 1e-4.
-    Short steps keep the flip-flops from jumping state, and a run that still stops at a clock
-    edge is repeated once with a shorter limit (doc/notes/pulse_train_timestep.rst). signoff takes
+    A run that stops with a timestep failure is repeated once with a shorter limit. signoff takes
     any printed error as a failed run, so a retry is logged in retries.log in the run folder.
-    Returns the log and the step limit of the run that went through.
+    Returns the log and step limit of the run that went through, and the time points accepted
+    by every attempt, so that a retry shows in the count.
     """
     if "{tran}" not in body:
         raise ValueError("body has no {tran} line")
-    body = ".option reltol=1e-3\n" + body
+
+    # Newton converges to reltol 1e-4, while trtol 70, abstol 1e-13 and chgtol 1e-15 keep the
+    # truncation error of reltol 1e-3 and trtol 7 (tighter only on charges under 10 fC). With
+    # reltol 1e-3 a step across the latch's firing decision was accepted on a state from which
+    # every further step was rejected. At -40 C factoring the matrix took most of the run, because
+    # the off devices leave nodes with almost no conductance, so every node gets a 1 pS shunt.
+    body = ".option reltol=1e-4 trtol=70 abstol=1e-13 chgtol=1e-15 rshunt=1e12\n" + body
+    spent = 0
     for attempt, step in enumerate(CLOCKED_STEP_LIMITS, 1):
+        tran = "tran 0.5n %g 0 %g\nrusage accept" % (stop, step)
+        deck = "%s%d" % (name, attempt)
         try:
-            log = run("%s%d" % (name, attempt), body.replace("{tran}", "tran 0.5n %g 0 %g" % (stop, step)),
-                      timeout=timeout)
-            return log, step
+            log = run(deck, body.replace("{tran}", tran), timeout=timeout)
+            return ClockedRun(log, step, spent + accepted_points(log))
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(CLOCKED_STEP_LIMITS):
                 raise
+            spent += accepted_points((corner()["dir"] / (deck + ".log")).read_text())
             with open(corner()["dir"] / "retries.log", "a") as retries:
                 retries.write("%s, repeated with a %g ns step limit\n" % (error, CLOCKED_STEP_LIMITS[attempt] * 1e9))
+
+
+def accepted_points(log):
+    """Time points that the transient accepted, from the line of 'rusage accept'."""
+    match = re.findall(r"^Accepted timepoints[ \t]*=[ \t]*(\S+)[ \t]*$", log, re.M)
+    if len(match) != 1:
+        raise SimulationError("log holds %d counts of accepted time points" % len(match))
+    if not match[0].isdigit():
+        raise SimulationError("accepted time points read %r" % match[0])
+    return int(match[0])
 
 
 def read_table(path):

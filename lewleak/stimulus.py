@@ -40,13 +40,16 @@ def code(units):
     return "\n".join(lines)
 
 
-def ramp_train(name, node, delay, high, period, steps=4):
+def ramp_train(name, node, delay, high, period, steps):
     """A 0 to vdd pulse train as a PWL source with EDGE-long linear edges.
 
     Each edge is drawn as steps segments. The same waveform as a pulse source, but every
     segment end is a breakpoint, so the simulator steps through the edge in which the logic
-    switches instead of stepping over it (doc/notes/pulse_train_timestep.rst).
+    switches instead of stepping over it. Each breakpoint also restarts the step at a tenth of
+    the segment, so segments are costly.
     """
+    if steps < 1:
+        raise ValueError("an edge needs at least one segment")
     if not (0 < high and high + 2 * EDGE < period):
         raise ValueError("pulse of %g s does not fit a period of %g s" % (high, period))
     points = [(0.0, 0.0), (delay, 0.0)]
@@ -64,8 +67,9 @@ def ramp_train(name, node, delay, high, period, steps=4):
 def clock(running=True, delay=5e-9):
     if not running:
         return "vclk_src clk_s 0 0\nrclk clk_s clk 50"
+    # the flip-flops and the latch switch inside the clock edges, which need two segments
     high = CLOCK_PERIOD / 2 - EDGE
-    return ramp_train("vclk_src", "clk_s", delay, high, CLOCK_PERIOD) + "\nrclk clk_s clk 50"
+    return ramp_train("vclk_src", "clk_s", delay, high, CLOCK_PERIOD, steps=2) + "\nrclk clk_s clk 50"
 
 
 def reset(release=None):
@@ -79,7 +83,7 @@ def pulses(rate=10e6, width=20e-9, delay=200e-9):
     """Input pulse train; width counts from the middle of each edge."""
     if rate is None:
         return "vin_src in_s 0 0\nrin in_s in 50"
-    return ramp_train("vin_src", "in_s", delay, width - EDGE, 1.0 / rate) + "\nrin in_s in 50"
+    return ramp_train("vin_src", "in_s", delay, width - EDGE, 1.0 / rate, steps=1) + "\nrin in_s in 50"
 
 
 def spike_load():

@@ -1,0 +1,85 @@
+import pytest
+
+from lewleak import spice
+
+RUSAGE = """No. of Data Rows : 612934
+Accepted timepoints = 612934
+Transient timepoints = 612934
+"""
+
+
+def test_accepted_points_reads_the_rusage_line():
+    assert spice.accepted_points(RUSAGE) == 612934
+
+
+def test_accepted_points_tells_accepted_from_rejected():
+    log = "Rejected timepoints = 2048\nAccepted timepoints = 1024\n"
+    assert spice.accepted_points(log) == 1024
+    log = "Accepted timepoints = 2048\nRejected timepoints = 1024\n"
+    assert spice.accepted_points(log) == 2048
+
+
+def test_accepted_points_fails_without_one_clean_count():
+    with pytest.raises(spice.SimulationError):
+        spice.accepted_points("No. of Data Rows : 612934\n")
+    with pytest.raises(spice.SimulationError):
+        spice.accepted_points("Accepted timepoints = 12\nAccepted timepoints = 34\n")
+    with pytest.raises(spice.SimulationError):
+        spice.accepted_points("Accepted timepoints = 1.2e5x\n")
+    with pytest.raises(spice.SimulationError):
+        spice.accepted_points("Accepted timepoints = \n")
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    for key, value in (("CORNER", "tt"), ("VDD", "1.2"), ("TEMP", "27"), ("HEADER", "header.spice"),
+                       ("NETLIST", "cells.spice"), ("DIR", str(tmp_path))):
+        monkeypatch.setenv("SIGNOFF_" + key, value)
+    return tmp_path
+
+
+def fake_runs(monkeypatch, folder, outcomes):
+    decks = []
+
+    def run(name, body, timeout):
+        decks.append(body)
+        failure, points = outcomes[len(decks) - 1]
+        log = "Accepted timepoints = %d\n" % points
+        (folder / (name + ".log")).write_text(log)
+        if failure:
+            raise spice.SimulationError("%s failed: %s" % (name, failure))
+        return log
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def test_a_retry_counts_the_points_of_both_attempts(run_folder, monkeypatch):
+    decks = fake_runs(monkeypatch, run_folder, [("Timestep too small; time = 5e-06", 700), (None, 3000)])
+    result = spice.run_clocked("train", "{tran}", 12e-6)
+    assert result.accepted_points == 3700
+    assert result.step_limit == spice.CLOCKED_STEP_LIMITS[1]
+    assert "tran 0.5n 1.2e-05 0 %g" % spice.CLOCKED_STEP_LIMITS[0] in decks[0]
+    assert "tran 0.5n 1.2e-05 0 %g" % spice.CLOCKED_STEP_LIMITS[1] in decks[1]
+    assert "repeated" in (run_folder / "retries.log").read_text()
+
+
+def test_a_clean_run_counts_its_own_points(run_folder, monkeypatch):
+    fake_runs(monkeypatch, run_folder, [(None, 3000)])
+    result = spice.run_clocked("train", "{tran}", 12e-6)
+    assert (result.accepted_points, result.step_limit) == (3000, spice.CLOCKED_STEP_LIMITS[0])
+
+
+def test_other_failures_are_not_retried(run_folder, monkeypatch):
+    decks = fake_runs(monkeypatch, run_folder, [("singular matrix", 10), (None, 3000)])
+    with pytest.raises(spice.SimulationError):
+        spice.run_clocked("train", "{tran}", 12e-6)
+    assert len(decks) == 1
+
+
+def test_the_last_limit_is_not_retried(run_folder, monkeypatch):
+    failure = ("Timestep too small", 10)
+    decks = fake_runs(monkeypatch, run_folder, [failure] * (len(spice.CLOCKED_STEP_LIMITS) + 1))
+    with pytest.raises(spice.SimulationError):
+        spice.run_clocked("train", "{tran}", 12e-6)
+    assert len(decks) == len(spice.CLOCKED_STEP_LIMITS)

@@ -1,0 +1,39 @@
+import re
+
+import pytest
+
+from lewleak import stimulus
+
+
+def corners(line):
+    text = re.search(r"pwl\((.*)\)", line).group(1)
+    words = text.split()
+    return [(float(words[k].rstrip("n")), words[k + 1]) for k in range(0, len(words), 2)]
+
+
+def test_ramp_train_draws_each_edge_in_segments():
+    line = stimulus.ramp_train("vclk_src", "clk_s", 5e-9, 9e-9, 20e-9, steps=2)
+    points = corners(line)
+    assert [t for t, _ in points] == pytest.approx([0, 5, 5.5, 6, 15, 15.5, 16, 25])
+    assert [level for _, level in points] == ["0", "0", "{0.5*vdd}", "{vdd}", "{vdd}", "{0.5*vdd}", "0", "0"]
+    assert line.endswith("r=5n")
+
+
+def test_ramp_train_of_one_segment_is_a_trapezoid():
+    points = corners(stimulus.ramp_train("vin_src", "in_s", 200e-9, 19e-9, 100e-9, steps=1))
+    assert [t for t, _ in points] == pytest.approx([0, 200, 201, 220, 221, 300])
+
+
+def test_ramp_train_rejects_what_does_not_fit():
+    with pytest.raises(ValueError):
+        stimulus.ramp_train("v", "n", 0, 19e-9, 20e-9, steps=2)
+    with pytest.raises(ValueError):
+        stimulus.ramp_train("v", "n", 0, 5e-9, 20e-9, steps=0)
+
+
+def test_clock_and_pulses_keep_their_periods():
+    clock = corners(stimulus.clock().splitlines()[0])
+    assert clock[-1][0] - clock[1][0] == pytest.approx(20)
+    pulses = corners(stimulus.pulses(20e6).splitlines()[0])
+    assert pulses[-1][0] - pulses[1][0] == pytest.approx(50)
+    assert pulses[3][0] - pulses[1][0] == pytest.approx(20)
