@@ -80,8 +80,14 @@ def run(name, body, temp=None, cells=None, top=True, timeout=1800):
     return text
 
 
-# step limits of a clocked whole-neuron run, tried in turn when ngspice stops with a timestep failure
-CLOCKED_STEP_LIMITS = (2e-9, 1e-9)
+# step control of a clocked whole-neuron run, tried in turn when ngspice stops with a timestep
+# failure: the step limit and the simulator options of each attempt
+CLOCKED_ATTEMPTS = (
+    (1e-9, "reltol=1e-3"),
+    # Newton converges to reltol 1e-4, while trtol 70, abstol 1e-13 and chgtol 1e-15 keep the
+    # truncation error of the first attempt (tighter only on charges under 10 fC)
+    (2e-9, "reltol=1e-4 trtol=70 abstol=1e-13 chgtol=1e-15"),
+)
 
 ClockedRun = namedtuple("ClockedRun", "log step_limit accepted_points")
 
@@ -89,33 +95,33 @@ ClockedRun = namedtuple("ClockedRun", "log step_limit accepted_points")
 def run_clocked(name, body, stop, timeout=2700):
     """Run a whole-neuron transient with its clock running; body's .control holds {tran}.
 
-    A run that stops with a timestep failure is repeated once with a shorter limit. signoff takes
-    any printed error as a failed run, so a retry is logged in retries.log in the run folder.
-    Returns the log and step limit of the run that went through, and the time points accepted
-    by every attempt, so that a retry shows in the count.
+    With reltol 1e-3 a step across the latch's firing decision can be accepted on a state from
+    which every further step is rejected, and ngspice stops with a timestep failure. Such a run
+    is repeated once with Newton converged tighter. signoff takes any printed error as a failed
+    run, so a retry is logged in retries.log in the run folder. Returns the log and step limit of
+    the run that went through, and the time points accepted by every attempt, so that a retry
+    shows in the count.
     """
     if "{tran}" not in body:
         raise ValueError("body has no {tran} line")
 
-    # Newton converges to reltol 1e-4, while trtol 70, abstol 1e-13 and chgtol 1e-15 keep the
-    # truncation error of reltol 1e-3 and trtol 7 (tighter only on charges under 10 fC). With
-    # reltol 1e-3 a step across the latch's firing decision was accepted on a state from which
-    # every further step was rejected. At -40 C factoring the matrix took most of the run, because
-    # the off devices leave nodes with almost no conductance, so every node gets a 1 pS shunt.
-    body = ".option reltol=1e-4 trtol=70 abstol=1e-13 chgtol=1e-15 rshunt=1e12\n" + body
+    # at -40 C the off devices leave nodes with almost no conductance and factoring the matrix
+    # took most of the run, so every node gets a 1 pS shunt, 4 ppm of one leak unit
     spent = 0
-    for attempt, step in enumerate(CLOCKED_STEP_LIMITS, 1):
-        tran = "tran 0.5n %g 0 %g\nrusage accept" % (stop, step)
+    for attempt, (step, options) in enumerate(CLOCKED_ATTEMPTS, 1):
         deck = "%s%d" % (name, attempt)
+        text = ".option %s rshunt=1e12\n%s" % (options, body)
+        text = text.replace("{tran}", "tran 0.5n %g 0 %g\nrusage accept" % (stop, step))
         try:
-            log = run(deck, body.replace("{tran}", tran), timeout=timeout)
+            log = run(deck, text, timeout=timeout)
             return ClockedRun(log, step, spent + accepted_points(log))
         except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(CLOCKED_STEP_LIMITS):
+            if "timestep too small" not in str(error).lower() or attempt == len(CLOCKED_ATTEMPTS):
                 raise
             spent += accepted_points((corner()["dir"] / (deck + ".log")).read_text())
             with open(corner()["dir"] / "retries.log", "a") as retries:
-                retries.write("%s, repeated with a %g ns step limit\n" % (error, CLOCKED_STEP_LIMITS[attempt] * 1e9))
+                retries.write("%s, repeated with %s and a %g ns step limit\n"
+                              % (error, CLOCKED_ATTEMPTS[attempt][1], CLOCKED_ATTEMPTS[attempt][0] * 1e9))
 
 
 def accepted_points(log):

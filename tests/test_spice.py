@@ -58,16 +58,18 @@ def test_a_retry_counts_the_points_of_both_attempts(run_folder, monkeypatch):
     decks = fake_runs(monkeypatch, run_folder, [("Timestep too small; time = 5e-06", 700), (None, 3000)])
     result = spice.run_clocked("train", "{tran}", 12e-6)
     assert result.accepted_points == 3700
-    assert result.step_limit == spice.CLOCKED_STEP_LIMITS[1]
-    assert "tran 0.5n 1.2e-05 0 %g" % spice.CLOCKED_STEP_LIMITS[0] in decks[0]
-    assert "tran 0.5n 1.2e-05 0 %g" % spice.CLOCKED_STEP_LIMITS[1] in decks[1]
+    assert result.step_limit == spice.CLOCKED_ATTEMPTS[1][0]
+    assert "tran 0.5n 1.2e-05 0 %g" % spice.CLOCKED_ATTEMPTS[0][0] in decks[0]
+    assert "tran 0.5n 1.2e-05 0 %g" % spice.CLOCKED_ATTEMPTS[1][0] in decks[1]
+    assert decks[0].startswith(".option %s rshunt=1e12" % spice.CLOCKED_ATTEMPTS[0][1])
+    assert decks[1].startswith(".option %s rshunt=1e12" % spice.CLOCKED_ATTEMPTS[1][1])
     assert "repeated" in (run_folder / "retries.log").read_text()
 
 
 def test_a_clean_run_counts_its_own_points(run_folder, monkeypatch):
     fake_runs(monkeypatch, run_folder, [(None, 3000)])
     result = spice.run_clocked("train", "{tran}", 12e-6)
-    assert (result.accepted_points, result.step_limit) == (3000, spice.CLOCKED_STEP_LIMITS[0])
+    assert (result.accepted_points, result.step_limit) == (3000, spice.CLOCKED_ATTEMPTS[0][0])
 
 
 def test_other_failures_are_not_retried(run_folder, monkeypatch):
@@ -79,7 +81,7 @@ def test_other_failures_are_not_retried(run_folder, monkeypatch):
 
 def test_the_last_limit_is_not_retried(run_folder, monkeypatch):
     failure = ("Timestep too small", 10)
-    decks = fake_runs(monkeypatch, run_folder, [failure] * (len(spice.CLOCKED_STEP_LIMITS) + 1))
+    decks = fake_runs(monkeypatch, run_folder, [failure] * (len(spice.CLOCKED_ATTEMPTS) + 1))
     with pytest.raises(spice.SimulationError):
         spice.run_clocked("train", "{tran}", 12e-6)
-    assert len(decks) == len(spice.CLOCKED_STEP_LIMITS)
+    assert len(decks) == len(spice.CLOCKED_ATTEMPTS)
