@@ -22,37 +22,59 @@ explains.
 Result on the extracted core
 ----------------------------
 
-Run: ``signoff sim signoff/lewleak.toml tau_codes --corner tt --samples 30 -j 2``, extracted core
-(with the 29.6 um membrane cap_cmim of that revision), then ``python3 benches/tau_spread.py`` on
-the run folder.
+Run: ``signoff sim signoff/lewleak.toml tau_codes --corner tt --samples 30 -j 2``, extracted core,
+then ``python3 benches/tau_spread.py`` on the run folder. The run was made twice, before and after
+the servo's load mirror was interleaved in the layout and the membrane cap_cmim was resized from
+29.6 um to 30.15 um. The extracted devices then come in another order, so the fixed seeds give
+other draws.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - First layout
+     - Interleaved load
      - Row
    * - σ/mean of τ(1), 30 samples
      - 2.38 %
+     - 2.50 %
      - tau_code1_mismatch, at most 3 %
    * - Worst code error in any sample
-     - 3.33 % (sample 11)
+     - 3.33 %
+     - 3.75 %
      - tau_code_error_mismatch, at most 10 %
    * - σ of the lock error
      - 0.60 mV
+     - 0.61 mV
      -
    * - Slope of ln τ(1) on the lock error
+     - 3.9 % per mV
      - 3.9 % per mV
      -
    * - σ of the unit ratio
      - 1.40 %
+     - 1.22 %
      -
    * - Slope of ln τ(1) on ln unit_ratio
      - −1.02
+     - −1.02
+     -
+   * - Share of the variance, lock error
+     - 97 %
+     - 91 %
+     -
+   * - Share of the variance, unit ratio
+     - 35 %
+     - 24 %
+     -
+   * - Unexplained share
+     - 0.5 %
+     - 0.3 %
      -
 
-The lock error explains 97 % of the variance of ln τ(1) (2.35 % of spread), and the unit ratio
-35 % (1.41 %). The two shares add up to more than the whole because the two terms happened to be
-negatively correlated in these 30 samples (r about −0.28, within chance for 30 samples). Together
-they leave 0.5 %, so R_ref, the divider and the membrane capacitance add almost nothing. The
-servo offset is still the dominant term, a little above the 0.5 mV budget, and both rows hold.
+The lock error alone accounts for a spread of about 2.4 %, the unit ratio for about 1.2 to 1.4 %.
+The two shares add up to more than the whole because the two terms happened to be negatively
+correlated in these samples (r of −0.28 and −0.17, within chance for 30 samples). Together they
+leave under 1 % of the variance, so R_ref, the divider and the membrane capacitance add almost
+nothing. The servo offset is still the dominant term, a little above the 0.5 mV budget, and both
+rows hold.
