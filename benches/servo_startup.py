@@ -13,7 +13,8 @@ def supplies():
 
     Every piece ends in a breakpoint, which holds the step near 5 ns while the supply comes up and
     leaves the 50 ns limit for the settling after it. With the ramp as one piece the schematic
-    stopped at fs, 1.32 V, -40 C on the stopped clock's node (doc/notes/servo_startup_clock_node.rst).
+    stopped at fs, 1.32 V, -40 C on the stopped clock's node (design note "Start-up run stopped on
+    the clock node at a crossing").
     """
     text = stimulus.supplies(RAMP)
     for line, level in (("vdd vdd 0 pwl(0 0 %g {vdd})" % RAMP, "{%g*vdd}"),
