@@ -1,4 +1,4 @@
-"""static_power: whole neuron at code 2, clock running, no input; mean supply power over 100 cycles."""
+"""static_power: whole neuron at code 2, clock running, no input; mean power over 100 cycles."""
 
 from lewleak import spice, stimulus
 
@@ -7,18 +7,36 @@ START = 0.6e-6
 
 
 def main():
+    # A CMOS clock driver on vdd draws from its supply the charge that it pushes into the clock
+    # pin. The bench's source takes back through the 50 ohm what the pin returns on the falling
+    # edge, so the pin's share is vdd times the charging current, not the source's net power.
     body = stimulus.running_neuron(2, None) + """
 .control
-save vdd#branch vdd
+save vdd#branch vdd vclk_src#branch
 {tran}
-meas tran idd avg vdd#branch from=%g to=%g
-meas tran vsupply avg v(vdd) from=%g to=%g
-let power = -idd * vsupply * 1e6
-echo "power = $&power"
+let supply = -v(vdd) * vdd#branch
+let drive = -vclk_src#branch
+let charging = drive * (drive gt 0)
+meas tran supply_power avg supply from=%g to=%g
+meas tran clock_current avg charging from=%g to=%g
+let supply_uw = supply_power * 1e6
+let clock_ua = clock_current * 1e6
+echo "supply_uw = $&supply_uw"
+echo "clock_ua = $&clock_ua"
 .endc
 """ % (START, STOP, START, STOP)
-    log, step = spice.run_clocked("power", body, STOP)
-    spice.report(power_uw=spice.value(log, "power"), step_limit_ns=step * 1e9)
+    run = spice.run_clocked("power", body, STOP)
+    supply = spice.value(run.log, "supply_uw")
+    clock = spice.corner()["vdd"] * spice.value(run.log, "clock_ua")
+    if supply <= 0 or clock <= 0:
+        raise ValueError("a source takes power in: supply %g uW, clock %g uW" % (supply, clock))
+    spice.report(
+        power_uw=supply + clock,
+        supply_uw=supply,
+        clock_uw=clock,
+        step_limit_ns=run.step_limit * 1e9,
+        accepted_points=run.accepted_points,
+    )
 
 
 if __name__ == "__main__":
