@@ -323,23 +323,30 @@ stdcells(row, ("sg13g2_inv_1", {"A": "clk", "Y": "clkb"}), ("sg13g2_inv_1", {"A"
 
 row = new_row("latch_nmos")
 ptap(row)
+mos(row, "nmos", "outa", "phase", "vss", **sized(latch, "xm9"))
 mos(row, "nmos", "outa", "outb", "vss", **sized(latch, "xm5"))
-mos(row, "nmos", "outb", "outa", "vss", **sized(latch, "xm6"))
 mos(row, "nmos", "p", "phase", "vss", **sized(latch, "xm7"))
 mos(row, "nmos", "q", "phase", "vss", **sized(latch, "xm8"))
-mos(row, "nmos", "outa", "phase", "vss", **sized(latch, "xm9"))
+mos(row, "nmos", "outb", "outa", "vss", **sized(latch, "xm6"))
 mos(row, "nmos", "outb", "phase", "vss", **sized(latch, "xm10"))
 ptap(row)
 
 row = new_row("latch_pmos", well=True)
 ntap(row)
-mos(row, "pmos", "latch_tail", "phase", "vdd", **sized(latch, "xm0"))
-mos(row, "pmos", "p", "pre_outp", "latch_tail", **half(latch, "xm1"))
-mos(row, "pmos", "q", "pre_outn", "latch_tail", **half(latch, "xm2"))
-mos(row, "pmos", "q", "pre_outn", "latch_tail", **half(latch, "xm2"))
-mos(row, "pmos", "p", "pre_outp", "latch_tail", **half(latch, "xm1"))
 mos(row, "pmos", "outa", "outb", "p", **sized(latch, "xm3"))
+mos(row, "pmos", "latch_tail", "phase", "vdd", **sized(latch, "xm0"))
 mos(row, "pmos", "outb", "outa", "q", **sized(latch, "xm4"))
+ntap(row)
+
+# the input pair in a row of its own above a row of taps, so that the preamp's outputs share their
+# channel only with vss and never run beside the latch's switching nets
+tap_row("latch_shield", 3, 3.0)
+row = new_row("latch_input", well=True)
+ntap(row)
+mos(row, "pmos", "p", "pre_outp", "latch_tail", **half(latch, "xm1"))
+mos(row, "pmos", "q", "pre_outn", "latch_tail", **half(latch, "xm2"))
+mos(row, "pmos", "q", "pre_outn", "latch_tail", **half(latch, "xm2"))
+mos(row, "pmos", "p", "pre_outp", "latch_tail", **half(latch, "xm1"))
 ntap(row)
 
 row = new_row("preamp_nmos")
@@ -514,11 +521,21 @@ for n, row in enumerate(rows):
             taken_channel[n].append((xp - 0.2, xp + 0.2, net))
 
 
+# the latch's two halves take tracks of their own in a fixed order on top of a channel, above a supply
+# track, so that each output runs beside its own half's node and never beside the clock phase, whose
+# trunk also keeps well away from theirs
+HALVES = ["outa", "p", "q", "outb"]
+APART = {"phase": 2.5}
+
+
 def local_trunk(net):
     first, last = spread[net][0], spread[net][-1]
     reach = TRUNK / 2 + 0.21
     blocked = [(a, b) for c in range(first, last + 1) for a, b, _ in taken_channel[c]]
     blocked += [(a, b) for r in range(first, last) for a, b, _ in taken_row[r]]
+    if net in APART:
+        blocked += [(trunk_x[other] - APART[net], trunk_x[other] + APART[net]) for other in HALVES
+                    if trunk_x.get(other) is not None]
     xs = sorted(x for c in spread[net] for _, x, _, _ in channels[c][net])
     middle = xs[len(xs) // 2]
     for step in range(4000):
@@ -543,6 +560,7 @@ for net in LEFT + RIGHT + sorted(net for net, x in trunk_x.items() if x is None)
     taken = len(beside)
     trunk_x[net] = snap(left - (taken + 1) * PITCH if side == "left" else right + (taken + 1) * PITCH)
 
+
 tracks = []
 for channel in channels:
     spans = []
@@ -551,6 +569,9 @@ for channel in channels:
         spans.append((min(xs), max(xs), net))
     spans.sort()
     ends, assigned = [], {}
+    halves = [span for span in spans if span[2] in HALVES]
+    shield = [span for span in spans if halves and span[2] in ("vss", "vdd")][:1]
+    spans = [span for span in spans if span[2] not in HALVES and span not in shield]
     for x1, x2, net in spans:
         for k, end in enumerate(ends):
             if end < x1 - 1.0:
@@ -560,7 +581,10 @@ for channel in channels:
         else:
             assigned[net] = len(ends)
             ends.append(x2)
-    tracks.append((assigned, spans, len(ends)))
+    for x1, x2, net in shield + sorted(halves, key=lambda span: HALVES.index(span[2])):
+        assigned[net] = len(ends)
+        ends.append(x2)
+    tracks.append((assigned, spans + shield + halves, len(ends)))
 
 # stack rows and channels upwards
 y = 0.0
