@@ -51,7 +51,10 @@ held at 8.15, so only the scale had moved, mostly with the capacitance. C_mem wa
      - 2.033 pF
      - 1.82 %
 
-With 30.12 um both ends clear their bounds by 0.9 %. The wiring capacitors that extraction puts on
+With 30.12 um both ends clear their bounds by 0.9 %. On the core with the comparator's latch
+redrawn, and with the decay's 1 pS node shunt (design note "Cold decay stopped at the latch's
+snap"), the same run gives τ(1) = 8.078 us, τ(8) = 0.992 us, 2.033 pF and a code error of 1.76 %
+(signoff sim of tau_codes at tt, slow_cold and fast_hot). The wiring capacitors that extraction puts on
 vmem in this netlist sum to 76 fF, 49 fF of it to the supplies and vrest and 26 fF to other nets (9 fF to the
 switched gate lines, 2 fF to the buffered code lines and none to the clock). τ(1) and τ(8) move
 by about 0.055 % for each femtofarad on vmem, so C_mem must be trimmed again whenever the servo,
