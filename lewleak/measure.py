@@ -133,6 +133,25 @@ def pulse_widths(time, signal, level):
     return np.asarray(widths)
 
 
+def window_charge(time, current, starts, stops):
+    """Charge of current summed over the windows [starts[k], stops[k]].
+
+    The running integral is taken by the trapezoidal rule over the simulator's own points, which
+    is exact for currents of trapezoidal steps, so a point-to-point alternation of the current
+    cancels instead of being rectified.
+    """
+    t, i = _arrays(time, current)
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must increase")
+    starts, stops = np.asarray(starts, dtype=float), np.asarray(stops, dtype=float)
+    if starts.shape != stops.shape or starts.size == 0 or np.any(stops <= starts):
+        raise ValueError("need windows that each end after they start")
+    if starts.min() < t[0] or stops.max() > t[-1]:
+        raise ValueError("a window lies outside the waveform")
+    running = np.concatenate(([0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)))
+    return float(np.sum(np.interp(stops, t, running) - np.interp(starts, t, running)))
+
+
 def lif_interval(capacitance, conductance, charge, rate, threshold, dead_time):
     """Inter-spike interval of a leaky integrator fed a mean current charge * rate from rest."""
     v_inf = charge * rate / conductance

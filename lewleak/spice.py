@@ -83,9 +83,11 @@ def run(name, body, temp=None, cells=None, top=True, timeout=1800):
 # step control of a clocked whole-neuron run, tried in turn when ngspice stops with a timestep
 # failure: the step limit and the simulator options of each attempt
 CLOCKED_ATTEMPTS = (
-    (1e-9, "reltol=1e-3"),
-    # Newton converges to reltol 1e-4, while trtol 70, abstol 1e-13 and chgtol 1e-15 keep the
-    # truncation error of the first attempt (tighter only on charges under 10 fC)
+    # trapezoidal: gear at reltol 1e-3 stopped at a firing decision at tt and slow_cold on the
+    # core with the redrawn latch, where trap ran through with the same spikes and fewer points
+    (1e-9, "method=trap reltol=1e-3"),
+    # gear with Newton converged to reltol 1e-4, while trtol 70, abstol 1e-13 and chgtol 1e-15
+    # keep the truncation error of gear at reltol 1e-3 (tighter only on charges under 10 fC)
     (2e-9, "reltol=1e-4 trtol=70 abstol=1e-13 chgtol=1e-15"),
 )
 

@@ -64,7 +64,10 @@ def ramp_train(name, node, delay, high, period, steps):
     return "%s %s 0 pwl(%s) r=%.6gn" % (name, node, text, delay * 1e9)
 
 
-def clock(running=True, delay=5e-9):
+CLOCK_DELAY = 5e-9
+
+
+def clock(running=True, delay=CLOCK_DELAY):
     if not running:
         return "vclk_src clk_s 0 0\nrclk clk_s clk 50"
     # the flip-flops and the latch switch inside the clock edges, which need two segments

@@ -254,3 +254,18 @@ def test_spread_shares_reject_bad_input():
         measure.spread_shares(values, {"term": np.append(np.arange(9.0), np.nan)})
     with pytest.raises(ValueError):
         measure.spread_shares(values, {})
+
+
+def test_window_charge_sums_the_windows_and_cancels_alternation():
+    time = np.linspace(0, 10, 1001)
+    current = np.where((time % 2) < 1, 3.0, 0.0) + np.where(np.arange(time.size) % 2, 0.5, -0.5)
+    starts = np.array([0.1, 2.1, 4.1])
+    charge = measure.window_charge(time, current, starts, starts + 0.8)
+    assert abs(charge - 3 * 0.8 * 3.0) < 0.01
+
+
+def test_window_charge_rejects_bad_windows():
+    time = np.linspace(0, 1, 11)
+    for starts, stops in (([0.5], [0.4]), ([0.5], [1.5]), ([], []), ([0.1, 0.2], [0.3])):
+        with pytest.raises(ValueError):
+            measure.window_charge(time, np.ones(11), starts, stops)
