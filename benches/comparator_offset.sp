@@ -20,10 +20,12 @@ rcode0 code_s code0 1k
 rcode1 code_s code1 1k
 rcode2 code_s code2 1k
 
-* membrane ramp 10 mV either side of vth at 15 mV/us, up and down
+* membrane ramp 5 mV either side of vth at 15 mV/us, up and down: the offset's sigma is below
+* 1 mV, so a sample would need a 5-sigma offset to miss a trip point, and a missed trip point
+* fails the row. Every 20 ns cycle costs the same, so the span sets the bench's CPU time.
 * The membrane is forced through 20 kohm against the core's own 2 pF and leak, so it lags the
 * source and the levels are read at the node.
-vmem mems 0 pwl(0 0.24 0.2u 0.24 1.533u 0.26 1.633u 0.26 2.967u 0.24)
+vmem mems 0 pwl(0 0.245 0.2u 0.245 0.867u 0.255 0.967u 0.255 1.633u 0.245)
 rmem mems vmem 20k
 vth ths 0 0.25
 rth ths vth 1k
@@ -48,11 +50,11 @@ cwcmp cmp vss 5f
 
 .control
 save v(vmem) v(q) v(vdd)
-tran 0.05n 2.967u 0 0.5n
+tran 0.05n 1.633u 0 0.5n
 meas tran supply find v(vdd) at=100n
 let vhalf = supply / 2
 meas tran tup when v(q)=$&vhalf rise=1 td=0.2u
-meas tran tdown when v(q)=$&vhalf fall=1 td=1.633u
+meas tran tdown when v(q)=$&vhalf fall=1 td=0.967u
 let tevalup = tup - 10.5n
 let tevaldown = tdown - 10.5n
 meas tran vup find v(vmem) at=$&tevalup

@@ -11,15 +11,18 @@ run.
 CPU time of each run
 --------------------
 
-The figures below are single-thread CPU seconds of one run of each bench on this revision, with
-the extracted core in every bench. They were taken from ``signoff sim`` runs, from the first and
-last file written in each run folder (the whole-neuron runs from ``time``), while the machine
-carried six to fourteen other single-thread runs. Such load makes a run up to about 1.8 times
-slower than with six, so the whole-neuron benches are also bounded by their accepted time points
-(design note "Whole-neuron runs stopped at clock edges"). The figures of mirror_dc, input_charge,
+The figures below are seconds of one single-thread run of each bench on this revision, with the
+extracted core in every bench, taken from ``signoff sim`` runs as the time between the first and
+the last file written in each run folder, while the machine carried five to eleven other
+single-thread runs. Such load makes a run up to about 1.8 times slower than with six, so the
+whole-neuron benches are also bounded by their accepted time points (design note "Whole-neuron
+runs stopped at clock edges"). The whole-neuron runs, tau_codes and tau_drift are of this
+revision. comparator_offset was timed on four samples at tt with its ±5 mV ramp (85 s a sample,
+against 145 s for the ±10 mV ramp under the same load). The figures of mirror_dc, input_charge,
 reset_switch, comparator_decide, ctrl_sequence and leak_dc come from the crossing runs nearest to
 each corner (ss at 1.08 V and −40 °C with wcs passives for slow_cold, ff at 1.32 V and 125 °C with
-bcs passives for fast_hot, the median of all crossings for tt).
+bcs passives for fast_hot, the median of all crossings for tt), and those of servo_loop and
+servo_startup from the revision before the latch was redrawn.
 
 .. list-table::
    :header-rows: 1
@@ -31,41 +34,41 @@ bcs passives for fast_hot, the median of all crossings for tt).
      - Mismatch samples at tt
      - Total
    * - pulse_train
-     - 985 s
-     - 532 s
-     - 945 s
+     - 451 s
+     - 459 s
+     - 508 s
      -
-     - 2462 s
+     - 1418 s
    * - pulse_train_code8
-     - 649 s
+     - 330 s
      -
      -
      -
-     - 649 s
+     - 330 s
    * - static_power
-     - 188 s
+     - 95 s
      -
      -
      -
-     - 188 s
+     - 95 s
    * - comparator_offset
      -
      -
      -
-     - 30 × 301 s
-     - 9020 s
+     - 30 × 85 s
+     - 2550 s
    * - tau_codes
-     - 70 s
-     - 404 s
-     - 67 s
+     - 130 s
+     - 196 s
+     - 125 s
      - 30 × 84 s
-     - 3060 s
+     - 2971 s
    * - tau_drift
-     - 281 s
-     - 180 s
-     - 200 s
+     - 112 s
+     - 136 s
+     - 121 s
      -
-     - 661 s
+     - 369 s
    * - servo_loop
      - 97 s
      - 72 s
@@ -115,17 +118,17 @@ bcs passives for fast_hot, the median of all crossings for tt).
      -
      - 11 s
 
-The sum is 17204 s, about 287 CPU-minutes. The core's own configuration adds its row core_leak at
-three corners and its layout fault, neither timed here. On 8 cores that is about 36 minutes if the
-runs pack perfectly, above the 30 minutes that CI aims at, and the longest single run (pulse_train
-at tt, 985 s) sets a floor of 16 minutes. The 30 comparator offset samples are the largest share
-(9020 s, over half), ahead of the whole-neuron runs (3299 s). On 2 cores the same work would take
-about 143 minutes, beyond CI's 120-minute cap.
+The sum is about 8900 s, 148 CPU-minutes. The core's own configuration adds its row core_leak at
+three corners and its layout fault, neither timed here. On 8 cores that is about 19 minutes if
+the runs pack perfectly, and the longest single run (pulse_train at fast_hot, 508 s) sets a floor
+of 8.5 minutes. The 30 comparator offset samples and the 30 time-constant samples are the largest
+shares (5070 s together), ahead of the whole-neuron runs (1843 s). On 2 cores the same work would
+take about 74 minutes.
 
-pulse_train at tt takes two attempts. The first stops with a timestep failure at 5.24 us (227 s),
-and the repeat with Newton converged to reltol 1e-4 goes through (758 s). Its figure comes from
-the same decks run by hand, and the slow_cold figure too. slow_cold took 532 s with six other runs
-on the machine, and fast_hot, on its first attempt, took 945 s with about ten.
+The earlier estimate of this file, 17204 s, came from runs under heavier load, with pulse_train
+at tt taking two attempts (a timestep failure at 5.24 us and a repeat with tighter Newton) and
+the ±10 mV offset ramp. Since then the first attempt of every clocked run is trapezoidal and went
+through at every corner.
 
 Measured wall time
 ------------------

@@ -120,3 +120,141 @@ Cases of the second review
        Without them the phase margin was −41.6 ° at slow_cold.
      - servo_loop, and the planted fault replica_without_mid_dummies, which must fail
        servo_phase_margin.
+
+Findings of the review of corners, mismatch and the drawn core
+---------------------------------------------------------------
+
+A third review took the schematic neuron as it stood at all three corners, with the plan for the
+drawn core, and worked the crossings, the mismatch run, the CI time and the benches through it.
+Figures marked extracted come from the drawn core's extracted netlist with the other blocks on
+their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-11
+     - ``make check`` took 2075 s, 30 minutes of it in the slow_cold pulse_train, before the drawn
+       core, the model and the logic flow were added.
+     - serious
+     - The slow_cold run had used a 0.5 ns step limit over 20 us. The window is now 12 us, which
+       holds 8 spikes at slow_cold and 9 at tt and fast_hot (own row neuron_window_spikes). A 1 pS
+       shunt on every node cut the matrix factoring at −40 °C thirty times. Each clocked run
+       first tries trapezoidal integration at reltol 1e-3 and a 1 ns limit, and repeats a
+       timestep failure with gear and Newton converged to reltol 1e-4; neuron_early_spikes still
+       guards against a flip-flop jumping state. pulse_train at slow_cold takes 459 s, at tt 451 s
+       and at fast_hot 508 s, each at its first attempt. The comparator offset ramp was cut to
+       ±5 mV, which halves its CPU time. doc/notes/pulse_train_timestep.rst holds the step
+       control study, and doc/ci_time.rst the CPU time of each bench and the wall time of
+       ``make check``.
+     - Own rows pulse_train_points (≤ 50000), pulse_train_code8_points (≤ 30000) and
+       static_power_points (≤ 8500) on the accepted time points that each clocked run prints
+       (31826, 21892 and 6387 at their worst corners); ``make check`` on a clean clone, timed in
+       doc/ci_time.rst.
+   * - DR-12
+     - τ(1) varied by 5.5 % (σ over 10 samples) against 2 % budgeted for the servo offset.
+     - serious
+     - The spread was split over 30 samples into the servo's lock error and the code-1 unit's
+       ratio to the replica's mean unit. The lock error explains 97 % of the variance. The servo
+       pair went from W/L = 1 (25 um²) to W/L = 8 (50 um², gm/Id 26 /V at tt), and its load
+       mirror to two 2 um x 10 um devices in series a side in strong inversion, placed
+       common-centroid. σ/mean of τ(1) fell to 2.38 %, and the worst code error in any sample
+       is 3.33 % (extracted, tt).
+     - Own rows tau_code1_mismatch (σ/mean ≤ 3 %) and tau_code_error_mismatch (≤ 10 % in every
+       sample), tau_codes at tt over 30 samples. doc/notes/servo_offset_mismatch.rst.
+   * - DR-13
+     - At crossings that no CI corner holds, block benches stopped with timestep failures, so
+       the blocks were not shown working there.
+     - serious
+     - Three cases, each mended in the circuit's bias or the bench's source, never in the
+       stimulus. comparator_decide stopped at fs, 1.32 V, −40 °C with rppd wcs on a falling clock
+       edge, because an ideal 4 uA source fed the tail: the bench now biases the comparator
+       through the core from the mirror bank (doc/notes/comparator_decide_crossing.rst). The
+       servo start-up stopped on the schematic at fs, 1.32 V, −40 °C with rppd bcs during the
+       supply ramp, whose single straight edge the bench now draws in 200 pieces so that every
+       piece end is a breakpoint (doc/notes/servo_startup_timestep.rst). On the first drawn
+       core the comparator stuck in one state at 11 hot or high-supply crossings, fast_hot
+       among them, through the coupling of the latch's switching nets onto the preamp outputs:
+       the latch was redrawn with mirror-symmetric halves and the preamp outputs on their own
+       tracks (doc/notes/comparator_layout_coupling.rst).
+     - ``make crossings`` and the servo runs at all 32 crossings, recorded in
+       doc/one_off_runs.rst. Own rows comparator_decide_fast_slow_cold and
+       servo_startup_fs_cold in benches/crossings.toml.
+   * - DR-14
+     - The servo's DC loop gain was 31 dB at ss, 1.08 V, 125 °C, a lock error near 0.6 %.
+     - minor
+     - servo_loop now breaks the loop at the amplifier's output, where every path of the servo
+       passes, and prints the DC loop gain: 58.9 dB at tt, 64.1 dB at slow_cold and 39.9 dB at
+       fast_hot (extracted). The lowest, 21.7 dB at the crossing ss, 1.08 V, 125 °C with
+       low-resistance passives, leaves a lock error of 0.29 mV (about 1.1 % of G), inside the
+       drift's budget, so the gain is not raised further.
+     - servo_loop at every corner and crossing (doc/notes/servo_loop_break.rst,
+       doc/notes/servo_crossings.rst); tau_drift.
+   * - DR-15
+     - The conductance spread reached 32.9 % at ff, −40 °C, rppd wcs, against 35 %.
+     - minor
+     - None needed. The servo fixes β·Veff at the conductance that R_ref sets, so the overdrive
+       is lowest where β is highest (ff, −40 °C) and R_ref largest (rppd wcs). The spread goes as
+       about 0.0475 n / (Veff − 0.025 n), so that crossing sets it. The extracted core gives
+       32.8 % there.
+     - Own row leak_spread_fast_cold at ff_1v32_m40_wcs in benches/crossings.toml.
+   * - DR-16
+     - comparator_offset took lewleak_comparator from its own file, which would bypass the
+       drawn core.
+     - serious
+     - comparator_offset and comparator_decide drive the comparator through lewleak_core, with
+       vmem forced through a source impedance and the leak at code 1.
+     - comparator_offset_sigma on the extracted core, 30 samples at tt.
+   * - DR-17
+     - The servo's nulling resistor and input pair did not match their comments.
+     - minor
+     - Sized to the comments: seven rppd segments of 0.5 um x 100 um (about 360 kΩ against
+       1/gm2 near 94 kΩ, so the zero sits in the left half plane near 0.44 MHz), and the pair at
+       W/L = 8 with gm/Id 26.1 /V at tt. Phase margin 66.0 ° at tt, 55.8 ° at slow_cold and
+       74.8 ° at fast_hot, crossover 59.8 kHz at fast_hot (extracted).
+     - servo_loop at every corner; at least 49.0 ° at every crossing.
+   * - DR-18
+     - τ(8) and τ(1) held by 1.1 % and 1.5 %, and the drawn wiring on vmem would replace the
+       schematic's 20 fF estimate.
+     - serious
+     - The extracted wiring puts 76 fF on vmem, not 20 fF, and connected units added their dummy
+       nodes' wiring back to vmem, which lowered τ(1)/τ(8). The dummy caps now sit over their own
+       switches, and C_mem (cap_cmim) was sized from the extracted capacitance to 30.12 um
+       square. On the core with the redrawn latch τ(1) = 8.078 us and τ(8) = 0.992 us with
+       2.033 pF on vmem and a code error of 1.76 % (extracted, tt), about 0.9 % inside each bound.
+     - tau_codes on the extracted core (tau_code1, tau_code8, cmem_pf).
+       doc/notes/extracted_code_ratio.rst.
+   * - DR-19
+     - A 100 mV reset step kicked the gate line by 11.3 mV at code 8.
+     - minor
+     - The decoupling capacitor went from 20 um to 40 um square. The dip at code 8 is 7.85 mV on
+       the extracted core, still over the 3 % budget, because the units' own gates carry most of
+       the gate line's 4.2 to 5.0 pF. It lasts about 80 ns at full depth against τ = 1 us, and
+       its effect on the interval is held by a row.
+     - gate_kick, run outside CI (doc/notes/gate_kick.rst); own row neuron_code8_law on the
+       pulse_train_code8 case at tt.
+   * - DR-20
+     - mirror_dc fed iref from vdd, so overhead_ua counted the reference.
+     - minor
+     - iref comes from its own supply. The overhead is 1.08 uA at tt and at most 1.19 uA over
+       all crossings (ff, 1.32 V, −40 °C).
+     - mirror_dc (own row mirror_overhead).
+   * - DR-21
+     - The comparator benches biased the tail from an ideal 4 uA source.
+     - minor
+     - Both benches take ib_pre from lewleak_mirror, fed by a 1 uA reference, as in the neuron.
+     - comparator_decide, comparator_offset_sigma.
+   * - DR-22
+     - static_power left out the clock pin's power.
+     - minor
+     - static_power adds the clock source's power, counted as the charge that a CMOS driver on
+       vdd pushes into the clock pin while the clock rises and stays high, times vdd. At tt the
+       neuron draws 31.2 uW from vdd and the clock pin 2.36 uW, 33.6 uW in all against 50 uW
+       (``signoff sim signoff/lewleak.toml static_power --corner tt`` on the extracted core,
+       6387 accepted time points).
+     - static_power at tt.
