@@ -2,68 +2,197 @@ One-off runs
 ============
 
 These runs cover crossings of the specification's ranges that no sign-off corner holds, and
-statistics too long for CI. They are made by ``make crossings`` with the configuration
-benches/crossings.toml and the same cells as the sign-off, on the schematic view.
+statistics too long for CI. ``make crossings`` runs each block's shortest bench at every crossing
+with the configuration benches/crossings.toml, which takes the cells, benches and rows of the
+sign-off and adds the crossings and a few rows of its own. Benches that use the core simulate its
+extracted netlist, and the other blocks their schematics. mirror_dc, input_charge, reset_switch
+and ctrl_sequence do not use the core. leak_dc was run on the drawn core before the comparator's
+latch was redrawn (doc/notes/comparator_layout_coupling.rst), which carries none of the leak's
+current, and comparator_decide after it.
+
+Crossings
+---------
+
+A crossing is named after its process (ss, ff, sf or fs, NMOS first), supply (1v08 or 1v32),
+temperature (m40 or 125) and passive corner (wcs or bcs for rppd and cap_cmim), for example
+ff_1v32_m40_wcs. All 32 combinations are run. The table gives, for each row, the worst value over
+the crossings and where it lies, and the range of the 32 values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row
+     - Limit
+     - Worst
+     - At
+     - Range
+   * - mirror_dc
+     - mirror_error
+     - ≤ 3 %
+     - 0.84 %
+     - ff_1v32_125_wcs
+     - 0.40 to 0.84 %
+   * - mirror_dc
+     - mirror_overhead
+     - ≤ 3 uA
+     - 1.19 uA
+     - ff_1v32_m40_wcs
+     - 0.98 to 1.19 uA
+   * - input_charge
+     - input_charge
+     - ≤ 10 %
+     - 1.04 %
+     - sf_1v08_m40_wcs
+     - 0.00 to 1.04 %
+   * - input_charge
+     - input_output_resistance
+     - ≥ 100 MΩ
+     - 5.38 GΩ
+     - ff_1v08_125_wcs
+     - 5.38 to 75.2 GΩ
+   * - input_charge
+     - input_injection
+     - ≤ 1 fC
+     - 0.23 fC
+     - sf_1v08_125_wcs
+     - 0.10 to 0.23 fC
+   * - reset_switch
+     - reset_on_resistance
+     - ≤ 10 kΩ
+     - 9.48 kΩ
+     - ss_1v08_125_wcs
+     - 2.90 to 9.48 kΩ
+   * - reset_switch
+     - reset_leakage
+     - ≤ 125 pA
+     - 45.7 pA
+     - ff_1v08_125_wcs
+     - 0.001 to 45.7 pA
+   * - ctrl_sequence
+     - ctrl_single_spike
+     - exactly 1
+     - 1
+     - every crossing
+     - 1
+   * - ctrl_sequence
+     - ctrl_spike_gap
+     - ≥ 180 ns
+     - 200 ns
+     - every crossing
+     - 200 ns
+   * - ctrl_sequence
+     - ctrl_reset_unknowns
+     - 0
+     - 0
+     - every crossing
+     - 0
+   * - leak_dc
+     - leak_conductance_spread
+     - ≤ 35 %
+     - 32.8 %
+     - ff_1v32_m40_wcs
+     - 10.6 to 32.8 %
+   * - comparator_decide
+     - comparator_decide
+     - ≤ 5 ns
+     - 4.24 ns
+     - ss_1v08_m40_bcs
+     - 0.99 to 4.24 ns
+   * - comparator_decide
+     - preamp_gain
+     - ≥ 8
+     - 9.89
+     - sf_1v08_125_bcs
+     - 9.89 to 18.4
+   * - servo_loop
+     - servo_phase_margin
+     - ≥ 45 °
+     - 49.0 °
+     - ff_1v32_m40_wcs
+     - 49.0 to 87.8 °
+   * - servo_loop
+     - servo_crossover (held at fast_hot only)
+     - ≥ 50 kHz
+     - 37.1 kHz
+     - ss_1v08_125_bcs
+     - 37.1 to 296 kHz
+   * - servo_startup
+     - servo_startup
+     - ≤ 20 us
+     - 8.87 us
+     - ss_1v32_125_bcs
+     - 5.93 to 8.87 us
+
+comparator_decide was run on the core with the redrawn latch (``make crossings``). The servo runs
+were made on the drawn core before the latch was redrawn, and their figures at every crossing,
+with the reason why the crossover falls below 50 kHz at 1.08 V, 125 °C with low-resistance
+passives, are in doc/notes/servo_crossings.rst. The sign-off holds the crossover row at fast_hot
+only, where it is 59.8 kHz.
+
+Failures met at the crossings, each mended and kept as a row or listed here:
+
+- comparator_decide stopped with a timestep failure at fs_1v32_m40_wcs on a falling clock edge,
+  while an ideal 4 uA source fed the comparator's tail. The bench now biases the comparator
+  through the core from the mirror bank (doc/notes/comparator_decide_crossing.rst), and decides in
+  1.32 ns with a preamp gain of 18.4 there. Own row comparator_decide_fast_slow_cold.
+- servo_startup stopped on the schematic at fs_1v32_m40_bcs during the supply ramp. The bench now
+  draws the ramp in 200 pieces (doc/notes/servo_startup_timestep.rst). Own row
+  servo_startup_fs_cold.
+- On the first drawn core the comparator stuck in one state at 11 hot or high-supply crossings,
+  through the coupling of the latch's switching nets onto the preamp outputs. The latch was
+  redrawn (doc/notes/comparator_layout_coupling.rst), and in the run above the comparator decides
+  within 4.24 ns at all 32 crossings.
 
 Gate headroom against temperature
 ---------------------------------
 
 The servo gate vg was read from the operating point of the idle neuron at code 1 from −40 to
-125 °C in 15 °C steps, at ss and 1.08 V (bench vg_sweep). The servo's output can reach
-vdd − 0.1 V = 0.98 V.
+125 °C in 15 °C steps, at ss and 1.08 V with either passive corner (bench vg_sweep, own row
+gate_headroom). The servo's output can reach vdd − 0.1 V = 0.98 V.
 
 .. list-table::
    :header-rows: 1
 
-   * - Passives
+   * - Crossing
      - vg at −40 °C
-     - vg at 27 °C (nearest step, 20 °C)
+     - vg at 20 °C
      - vg at 125 °C
      - Headroom at 125 °C
-   * - rppd bcs (corner ss_hot_low_bcs)
-     - 0.777 V
-     - 0.813 V
-     - 0.929 V
-     - 51 mV
-   * - rppd wcs (corner ss_hot_low_wcs)
+   * - ss_1v08_125_bcs
+     - 0.778 V
+     - 0.814 V
+     - 0.936 V
+     - 44 mV
+   * - ss_1v08_125_wcs
      - 0.740 V
-     - 0.761 V
-     - 0.843 V
-     - 137 mV
+     - 0.762 V
+     - 0.846 V
+     - 134 mV
 
 The gate stays inside the output range at the worst crossing, so the range bit of the plan is not
-needed and is not built.
+needed and is not built. This run was made on the drawn core before the comparator's latch was
+redrawn.
 
 Conductance spread at the cold corners
 --------------------------------------
 
-leak_dc gives 30.4 % at slow_cold (ss, 1.08 V, −40 °C, rppd wcs) in the sign-off, and 32.9 % at
-the crossing ff, 1.32 V, −40 °C with rppd wcs (corner ff_cold_wcs), against 35 %. The overdrive is
-lowest where β is highest and R_ref largest, so the cold, fast, high-resistance crossing is the
-worst.
+The spread is widest where the leak's overdrive is lowest. The servo sets β·Veff to the
+conductance that R_ref gives, so Veff is smallest where β is largest (fast NMOS, −40 °C) and R_ref
+largest (rppd wcs). On the extracted core leak_dc gives 32.8 % at ff_1v32_m40_wcs, 32.2 % at
+fs_1v32_m40_wcs and 31.0 % at sf_1v32_m40_wcs, against 35 %. The fast, cold crossing with
+high-resistance passives is held as the own row leak_spread_fast_cold.
 
-Code error over mismatch
-------------------------
+Time constant over mismatch
+---------------------------
 
-tau_codes was run at tt with 10 mismatch samples (``signoff sim benches/crossings.toml tau_codes
---corner tt --samples 10``). The code error ranged from 1.13 to 3.90 % (σ 0.93 %) against 10 %,
-so unit matching at 0.15 um x 60 um is no threat to the code rows.
-The absolute time constant moved more, τ(1) from 7.30 to 8.84 us (σ 0.45 us, 5.5 %) and τ(8) from
-0.891 to 1.074 us. All units share the servo's gate, so this is the servo's input offset and the
-replica's own mismatch, at about 4 % of G per mV, and it moves every code alike. The τ(1) ≥ 8 us
-and τ(8) ≤ 1 us rows are held at the nominal typical run, which the specification asks for, and a
-trim of the servo offset is not part of this release. The spread is more than the servo
-amplifier's budget of σ 0.5 mV (2 % of G) would give; the amplifier's offset alone has not been
-measured, so the shares of amplifier, R_ref and replica are not known yet.
-The membrane capacitance moved by 0.06 % (σ 1.2 fF) and the rest offset by σ 0.13 mV.
+The 30-sample runs of tau_codes at tt now belong to the sign-off (own rows tau_code1_mismatch and
+tau_code_error_mismatch), with the split of τ(1)'s spread into the servo's lock error and the
+code-1 unit's ratio in doc/notes/servo_offset_mismatch.rst. An earlier run of 10 samples on the
+schematic, before the servo pair was resized, gave σ(τ(1)) of 5.5 % and code errors of 1.1 to
+3.9 %.
 
-CI wall time
-------------
+CI time
+-------
 
-.ci/run on a clean clone with an empty HOME, on a machine of 8 cores, took about 36 minutes in
-all: the virtual environment and its packages, then ``make check``, which took 2075 s and ended in
-SIGNOFF OPEN with every row that is built met and no retried run. The 20 us pulse_train runs at the three corners
-set the time (slow_cold is the longest, about 30 minutes at the 0.5 ns step limit), and the
-other benches, the 30 offset samples and the planted fault run beside them. This is above the
-30 minutes aimed at; the whole-neuron runs would need a shorter window or a faster logic netlist
-to come under it.
+The wall time of ``make check`` and the CPU time of each bench are kept in doc/ci_time.rst.

@@ -11,5 +11,6 @@ tail switches.
 
 The bench now biases the comparator as the neuron does, through lewleak_core from the mirror's
 cascoded ib_pre output, and the stand-in capacitor is gone. The same crossing then runs through
-with a decision of 1.6 ns and a preamp gain of 18 (``make crossings``). The case is kept as the
+with a decision of 1.6 ns and a preamp gain of 18 (``make crossings``), and on the core with the
+redrawn latch in 1.32 ns with a gain of 18.4. The case is kept as the
 own row comparator_decide_fast_slow_cold in benches/crossings.toml.
