@@ -2,7 +2,8 @@ SIGNOFF ?= signoff
 BASE_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the neuron last, so that make check ends in the neuron's sign-off state
+CONFIGS := $(filter-out %.limits.toml signoff/lewleak.toml,$(wildcard signoff/*.toml)) signoff/lewleak.toml
 NEURON_RUN := build/signoff/lewleak.sim.pulse_train/spec/pulse_train/tt
 
 # benches are started by signoff as python3, so the project's environment comes first

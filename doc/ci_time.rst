@@ -138,5 +138,18 @@ Measured wall time
 
    * - Run
      - Wall time
-   * - ``make check`` on this 8-core machine, extracted core
-     - not yet measured
+   * - ``.ci/run`` in a clean clone with an empty HOME on this 8-core machine, extracted core,
+       with ``make check`` making the Python environment
+     - 1233 s (20.6 minutes)
+   * - of it, ``signoff run signoff/lewleak.toml``: spec rows
+     - 1166 s
+   * - of it, ``signoff run signoff/lewleak.toml``: planted fault
+     - 31 s
+   * - of it, ``signoff run signoff/lewleak_core.toml``: DRC, LVS, extraction, core_leak and the
+       layout fault
+     - 13 s
+
+The run gave SIGNOFF OPEN for lewleak, with only the model, the logic rows and the input-charge
+and logic faults open, and SIGNOFF PASS for lewleak_core. After it, the Makefile was changed to
+run lewleak_core's configuration first, so that ``make check`` ends in the neuron's state; the
+run above took them in the other order.

@@ -154,8 +154,8 @@ their schematics.
        ``make check``.
      - Own rows pulse_train_points (≤ 50000), pulse_train_code8_points (≤ 30000) and
        static_power_points (≤ 8500) on the accepted time points that each clocked run prints
-       (31826, 21892 and 6387 at their worst corners); ``make check`` on a clean clone, timed in
-       doc/ci_time.rst.
+       (31826, 21892 and 6387 at their worst corners); ``.ci/run`` on a clean clone with an empty
+       HOME took 1233 s with the extracted core (doc/ci_time.rst).
    * - DR-12
      - τ(1) varied by 5.5 % (σ over 10 samples) against 2 % budgeted for the servo offset.
      - serious
@@ -164,7 +164,10 @@ their schematics.
        pair went from W/L = 1 (25 um²) to W/L = 8 (50 um², gm/Id 26 /V at tt), and its load
        mirror to two 2 um x 10 um devices in series a side in strong inversion, placed
        common-centroid. σ/mean of τ(1) fell to 2.38 %, and the worst code error in any sample
-       is 3.33 % (extracted, tt).
+       to 3.33 % (extracted, tt). On the core with the redrawn latch, whose fixed seeds give
+       other draws, the ``make check`` run gives 2.91 % and 3.94 %, with the lock error's share
+       at 78 %: the servo offset (0.64 mV σ) is still the largest term, and the 3 % row holds
+       by 0.09 %.
      - Own rows tau_code1_mismatch (σ/mean ≤ 3 %) and tau_code_error_mismatch (≤ 10 % in every
        sample), tau_codes at tt over 30 samples. doc/notes/servo_offset_mismatch.rst.
    * - DR-13
