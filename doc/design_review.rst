@@ -212,7 +212,9 @@ their schematics.
      - serious
      - comparator_offset and comparator_decide drive the comparator through lewleak_core, with
        vmem forced through a source impedance and the leak at code 1.
-     - comparator_offset_sigma on the extracted core, 30 samples at tt.
+     - comparator_offset_sigma on the extracted core, 30 samples at tt: 0.88 mV against 5 mV
+       in the ``make check`` run of doc/ci_time.rst, with the ramp cut to ±5 mV about the
+       threshold to halve its CPU time (doc/ci_time.rst).
    * - DR-17
      - The servo's nulling resistor and input pair did not match their comments.
      - minor
