@@ -8,29 +8,13 @@ BAND = 1e-3
 SEGMENTS = 200
 
 
-def supplies():
-    """The supply and reference ramps of stimulus.supplies, each drawn as SEGMENTS pieces of its line.
-
-    Every piece ends in a breakpoint, which holds the step near 5 ns while the supply comes up and
-    leaves the 50 ns limit for the settling after it. With the ramp as one piece the schematic
-    stopped at fs, 1.32 V, -40 C on the stopped clock's node (design note "Start-up run stopped on
-    the clock node at a crossing").
-    """
-    text = stimulus.supplies(RAMP)
-    for line, level in (("vdd vdd 0 pwl(0 0 %g {vdd})" % RAMP, "{%g*vdd}"),
-                        ("iref vdd iref pwl(0 0 %g 1u)" % RAMP, "%gu")):
-        if line not in text:
-            raise ValueError("supply ramp %r not found" % line)
-        points = " ".join(("%g " + level) % (RAMP * k / SEGMENTS, k / SEGMENTS) for k in range(SEGMENTS + 1))
-        text = text.replace(line, "%s pwl(%s)" % (line.split(" pwl(")[0], points))
-    return text
-
-
 def main():
-    idle = stimulus.idle_neuron(1, ramp=RAMP)
-    if stimulus.supplies(RAMP) not in idle:
-        raise ValueError("the idle neuron's supplies are not stimulus.supplies")
-    body = idle.replace(stimulus.supplies(RAMP), supplies()) + """
+    # The supply and reference ramps are drawn in SEGMENTS pieces, each ending in a breakpoint,
+    # which holds the step near 5 ns while the supply comes up and leaves the 50 ns limit for the
+    # settling after it. With the ramp as one piece the schematic stopped at fs, 1.32 V, -40 C on
+    # the stopped clock's node (design note "Start-up run stopped on the clock node at a
+    # crossing").
+    body = stimulus.idle_neuron(1, ramp=RAMP, segments=SEGMENTS) + """
 .control
 set wr_singlescale
 set wr_vecnames

@@ -11,11 +11,9 @@ def decay(units, temp=None):
     tau = TAU_CODE1 / units
     name = "decay%d" % units if temp is None else "decay%d_%+d" % (units, temp)
     # With the clock at rest the latch evaluates throughout. It starts balanced, as vmem starts
-    # at vth, and snaps without a clock edge some 45 mV lower. A 1 pS shunt on every node (4 ppm
-    # of one leak unit) carries that snap through at slow_cold (design note "Cold decay stopped
-    # at the latch's snap").
-    body = stimulus.idle_neuron(units) + """
-.option rshunt=1e12
+    # at vth, and snaps without a clock edge some 45 mV lower; the node shunt carries that snap
+    # through at slow_cold (design note "Cold decay stopped at the latch's snap").
+    body = stimulus.idle_neuron(units) + "\n.option " + spice.NODE_SHUNT + """
 .ic v(xneuron.vmem)=%g
 .control
 set wr_singlescale

@@ -80,6 +80,11 @@ def run(name, body, temp=None, cells=None, top=True, timeout=1800):
     return text
 
 
+# A 1 pS shunt on every node, 4 ppm of one leak unit. At -40 C the off devices leave nodes with
+# almost no conductance, where factoring the matrix took most of a clocked run, and the shunt
+# carries the latch's snap through in a decay with the clock at rest.
+NODE_SHUNT = "rshunt=1e12"
+
 # step control of a clocked whole-neuron run, tried in turn when ngspice stops with a timestep
 # failure: the step limit and the simulator options of each attempt
 CLOCKED_ATTEMPTS = (
@@ -97,22 +102,19 @@ ClockedRun = namedtuple("ClockedRun", "log step_limit accepted_points")
 def run_clocked(name, body, stop, timeout=2700):
     """Run a whole-neuron transient with its clock running; body's .control holds {tran}.
 
-    With reltol 1e-3 a step across the latch's firing decision can be accepted on a state from
-    which every further step is rejected, and ngspice stops with a timestep failure. Such a run
-    is repeated once with Newton converged tighter. signoff takes any printed error as a failed
+    The first attempt is trapezoidal at reltol 1e-3. A step across the latch's firing decision
+    can still be accepted on a state from which every further step is rejected, and ngspice stops
+    with a timestep failure; such a run is repeated once with gear and Newton converged tighter. signoff takes any printed error as a failed
     run, so a retry is logged in retries.log in the run folder. Returns the log and step limit of
     the run that went through, and the time points accepted by every attempt, so that a retry
     shows in the count.
     """
     if "{tran}" not in body:
         raise ValueError("body has no {tran} line")
-
-    # at -40 C the off devices leave nodes with almost no conductance and factoring the matrix
-    # took most of the run, so every node gets a 1 pS shunt, 4 ppm of one leak unit
     spent = 0
     for attempt, (step, options) in enumerate(CLOCKED_ATTEMPTS, 1):
         deck = "%s%d" % (name, attempt)
-        text = ".option %s rshunt=1e12\n%s" % (options, body)
+        text = ".option %s %s\n%s" % (options, NODE_SHUNT, body)
         text = text.replace("{tran}", "tran 0.5n %g 0 %g\nrusage accept" % (stop, step))
         try:
             log = run(deck, text, timeout=timeout)

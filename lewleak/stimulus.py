@@ -5,14 +5,24 @@ CLOCK_PERIOD = 20e-9
 EDGE = 1e-9
 
 
-def supplies(ramp=None):
-    """Supply, reference current, rest and top voltages; ramp starts vdd from zero."""
+def supplies(ramp=None, segments=1):
+    """Supply, reference current, rest and top voltages; ramp starts vdd from zero.
+
+    A ramp drawn in several segments ends each in a breakpoint, which holds the step short while
+    the supply comes up.
+    """
+    if segments < 1:
+        raise ValueError("a ramp needs at least one segment")
     if ramp is None:
         source, reference = "vdd vdd 0 {vdd}", "iref vdd iref dc 1u"
-    else:
+    elif segments == 1:
         # the reference current comes up with the supply that feeds it
         source = "vdd vdd 0 pwl(0 0 %g {vdd})" % ramp
         reference = "iref vdd iref pwl(0 0 %g 1u)" % ramp
+    else:
+        fractions = [k / segments for k in range(segments + 1)]
+        source = "vdd vdd 0 pwl(%s)" % " ".join("%g {%g*vdd}" % (ramp * x, x) for x in fractions)
+        reference = "iref vdd iref pwl(%s)" % " ".join("%g %gu" % (ramp * x, x) for x in fractions)
     return "\n".join([
         source,
         "vss vss 0 0",
@@ -97,10 +107,10 @@ def neuron(name="xneuron"):
     return "%s vdd vss iref vrest vtop vth clk in code0 code1 code2 rst_n spike lewleak_neuron" % name
 
 
-def idle_neuron(units, ramp=None):
+def idle_neuron(units, ramp=None, segments=1):
     """The neuron held in reset with no input and the clock stopped, code n = units."""
     return "\n".join([
-        supplies(ramp),
+        supplies(ramp, segments),
         threshold(),
         code(units),
         clock(running=False),

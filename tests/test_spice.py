@@ -63,6 +63,7 @@ def test_a_retry_counts_the_points_of_both_attempts(run_folder, monkeypatch):
     assert "tran 0.5n 1.2e-05 0 %g" % spice.CLOCKED_ATTEMPTS[1][0] in decks[1]
     assert decks[0].startswith(".option %s rshunt=1e12" % spice.CLOCKED_ATTEMPTS[0][1])
     assert decks[1].startswith(".option %s rshunt=1e12" % spice.CLOCKED_ATTEMPTS[1][1])
+    assert spice.NODE_SHUNT == "rshunt=1e12"
     assert "repeated" in (run_folder / "retries.log").read_text()
 
 

@@ -37,3 +37,13 @@ def test_clock_and_pulses_keep_their_periods():
     pulses = corners(stimulus.pulses(20e6).splitlines()[0])
     assert pulses[-1][0] - pulses[1][0] == pytest.approx(50)
     assert pulses[3][0] - pulses[1][0] == pytest.approx(20)
+
+
+def test_supply_ramp_in_segments_ends_at_full_supply_and_reference():
+    text = stimulus.supplies(1e-6, segments=4)
+    assert "vdd vdd 0 pwl(0 {0*vdd} 2.5e-07 {0.25*vdd} 5e-07 {0.5*vdd}" in text
+    assert "1e-06 {1*vdd})" in text
+    assert "iref vdd iref pwl(0 0u 2.5e-07 0.25u" in text and "1e-06 1u)" in text
+    assert stimulus.supplies(1e-6) == stimulus.supplies(1e-6, segments=1)
+    with pytest.raises(ValueError):
+        stimulus.supplies(1e-6, segments=0)
