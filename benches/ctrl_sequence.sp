@@ -39,6 +39,10 @@ let reset_rail = abs(reset_end - half) gt 0.4 * vdd_level
 let reset_unknowns = 1 - (spike_rail and reset_rail)
 echo "reset_unknowns = $&reset_unknowns"
 
+* the reset switch must be closed while rst_n is low
+let reset_open = reset_end lt half
+echo "reset_open = $&reset_open"
+
 * spike rising edges in each window
 let last = length(time) - 1
 let high = v(spike) gt half
@@ -61,7 +65,9 @@ let count = 1
 while count le total
   meas tran width trig v(spike) val=$&half rise=$&count targ v(spike) val=$&half fall=$&count > /dev/null
   let spike_width_ns = max(spike_width_ns, width / 1n)
-  meas tran width trig v(mem_rst) val=$&half rise=$&count targ v(mem_rst) val=$&half fall=$&count > /dev/null
+  * mem_rst starts high in reset, so its first fall is the release
+  let next = count + 1
+  meas tran width trig v(mem_rst) val=$&half rise=$&count targ v(mem_rst) val=$&half fall=$&next > /dev/null
   let mem_rst_width_ns = max(mem_rst_width_ns, width / 1n)
   if count gt 1
     let previous = count - 1

@@ -15,11 +15,13 @@ module lewleak_ctrl (
 
   assign fire = cmp && (count == 4'd0);
 
+  // reset holds the membrane at rest, so input pulses during reset cannot charge it, and leaves
+  // the count at the tail of a spike's sequence, so cmp is ignored for one cycle after release
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count   <= 4'd0;
+      count   <= 4'd2;
       spike   <= 1'b0;
-      mem_rst <= 1'b0;
+      mem_rst <= 1'b1;
     end else begin
       spike   <= fire;
       mem_rst <= fire || (count > 4'd2);
