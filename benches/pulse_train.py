@@ -13,28 +13,37 @@ CHARGE = 20e-15
 
 # connected units, input rate and window of each case; every window holds at least 8 spikes
 CASES = {
-    "code2": (2, 10e6, 12e-6),
+    "code2": (2, 10e6, 12.4e-6),
     # at 10 MHz code 8 would settle at 0.1 V and never fire, so the input runs at 20 MHz
     # (0.2 V asymptote) and each spike still steps vmem down by the full 100 mV that kicks vg
-    "code8": (8, 20e6, 8e-6),
+    "code8": (8, 20e6, 8.4e-6),
 }
+
+# the input runs for five pulses at 10 MHz before rst_n is released, so that the membrane
+# shows whether reset holds it at rest
+INPUT_START = 50e-9
+RELEASE = 500e-9
 
 
 def main(case):
     units, rate, stop = CASES[case]
     vdd = spice.corner()["vdd"]
-    body = stimulus.running_neuron(units, rate, above_rest=THRESHOLD) + """
+    body = stimulus.running_neuron(units, rate, above_rest=THRESHOLD, release=RELEASE,
+                                   input_delay=INPUT_START) + """
 .control
 set wr_singlescale
 set wr_vecnames
-save spike xneuron.vmem xneuron.mem_rst
+save spike xneuron.vmem xneuron.mem_rst vdd#branch
 {tran}
-wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst)
+wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) vdd#branch
 .endc
 """
     run = spice.run_clocked("train", body, stop)
     table = spice.read_table(spice.corner()["dir"] / "train.dat")
     time = table["time"]
+    in_reset = time < RELEASE
+    reset_rise = (table["v(xneuron.vmem)"][in_reset] - stimulus.V_REST).max()
+    energy = measure.window_charge(time, -table["vdd#branch"], [RELEASE], [time[-1]]) * vdd
     spikes = measure.crossings(time, table["v(spike)"], vdd / 2)
     resets = measure.pulse_widths(time, table["v(xneuron.mem_rst)"], vdd / 2)
     widths = measure.pulse_widths(time, table["v(spike)"], vdd / 2)
@@ -61,6 +70,9 @@ wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst)
         dead_time_ns=resets.mean() * 1e9,
         step_limit_ns=run.step_limit * 1e9,
         spike_width_ns=widths.max() * 1e9,
+        reset_rise_mv=reset_rise * 1e3,
+        supply_energy_nj=energy * 1e9,
+        window_us=(time[-1] - RELEASE) * 1e6,
         accepted_points=run.accepted_points,
     )
 

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lewleak import netlist, stimulus
+
 
 class SimulationError(RuntimeError):
     pass
@@ -42,6 +44,17 @@ def _spiceinit(header_text, directory):
 
 NEURON = Path(__file__).resolve().parents[1] / "circuits" / "lewleak_neuron.sp"
 
+# a deck that drives the reset switch's gate itself gets a copy of the neuron with that gate
+# taken off mem_rst (stimulus.idle_neuron)
+RESET_GATE = "xneuron." + stimulus.RESET_GATE
+
+
+def neuron_netlist(reset_driven):
+    text = NEURON.read_text()
+    if reset_driven:
+        text = netlist.split_node(text, "lewleak_neuron", "xreset", "mem_rst", stimulus.RESET_GATE)
+    return text
+
 
 def run(name, body, temp=None, cells=None, top=True, timeout=1800):
     """Write and run deck NAME.sp; body holds the circuit and a .control block.
@@ -52,13 +65,15 @@ def run(name, body, temp=None, cells=None, top=True, timeout=1800):
     settings = corner()
     directory = settings["dir"]
     header = settings["header"].read_text()
-    netlist = settings["netlist"]
+    cell_netlist = settings["netlist"]
     if cells is not None:
-        netlist = directory / (name + ".cells.spice")
-        netlist.write_text(cells)
-    includes = ".include %s" % netlist
+        cell_netlist = directory / (name + ".cells.spice")
+        cell_netlist.write_text(cells)
+    includes = ".include %s" % cell_netlist
     if top:
-        includes += "\n.include %s" % NEURON
+        neuron = directory / (name + ".neuron.sp")
+        neuron.write_text(neuron_netlist(RESET_GATE in body))
+        includes += "\n.include %s" % neuron
     if temp is not None:
         header, count = re.subn(r"^\.temp\s+\S+", ".temp %g" % temp, header, flags=re.M)
         if count != 1:

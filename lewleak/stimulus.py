@@ -2,6 +2,7 @@
 
 V_REST = 0.2
 CLOCK_PERIOD = 20e-9
+RESET_GATE = "reset_gate"
 EDGE = 1e-9
 
 
@@ -108,20 +109,25 @@ def neuron(name="xneuron"):
 
 
 def idle_neuron(units, ramp=None, segments=1):
-    """The neuron held in reset with no input and the clock stopped, code n = units."""
+    """The neuron held in reset with no input and the clock stopped, code n = units.
+
+    In reset the logic holds mem_rst high, which would short the membrane to rest, so the bench
+    holds the reset switch open on its own gate instead.
+    """
     return "\n".join([
         supplies(ramp, segments),
         threshold(),
         code(units),
         clock(running=False),
         reset(release=None),
+        "vreset_gate_src reset_gate_s 0 0\nrreset_gate reset_gate_s xneuron.%s 1k" % RESET_GATE,
         pulses(rate=None),
         spike_load(),
         neuron(),
     ])
 
 
-def running_neuron(units, rate, above_rest=0.1, release=100e-9):
+def running_neuron(units, rate, above_rest=0.1, release=100e-9, input_delay=200e-9):
     """The neuron clocked and out of reset from release on, fed input pulses at rate (None for none)."""
     return "\n".join([
         supplies(),
@@ -129,7 +135,7 @@ def running_neuron(units, rate, above_rest=0.1, release=100e-9):
         code(units),
         clock(),
         reset(release=release),
-        pulses(rate=rate),
+        pulses(rate=rate, delay=input_delay),
         spike_load(),
         neuron(),
     ])

@@ -1,6 +1,6 @@
 import pytest
 
-from lewleak import spice
+from lewleak import spice, stimulus
 
 RUSAGE = """No. of Data Rows : 612934
 Accepted timepoints = 612934
@@ -86,3 +86,13 @@ def test_the_last_limit_is_not_retried(run_folder, monkeypatch):
     with pytest.raises(spice.SimulationError):
         spice.run_clocked("train", "{tran}", 12e-6)
     assert len(decks) == len(spice.CLOCKED_ATTEMPTS)
+
+
+def test_idle_neuron_takes_reset_gate_off_mem_rst():
+    assert spice.RESET_GATE in stimulus.idle_neuron(1)
+    assert spice.RESET_GATE not in stimulus.running_neuron(2, 10e6)
+    lines = {line.split()[0]: line.split() for line in spice.neuron_netlist(True).splitlines()
+             if line.startswith("x")}
+    assert "mem_rst" not in lines["xreset"] and stimulus.RESET_GATE in lines["xreset"]
+    assert "mem_rst" in lines["xctrl"]
+    assert spice.neuron_netlist(False) == spice.NEURON.read_text()
