@@ -9,7 +9,7 @@ NEURON_RUN := build/signoff/lewleak.sim.pulse_train/spec/pulse_train/tt
 # benches are started by signoff as python3, so the project's environment comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv ctrl neuron test check crossings clean layout rules layout-plot
+.PHONY: all venv ctrl neuron test check crossings clean layout rules layout-plot datasheet
 
 all: neuron
 
@@ -67,6 +67,12 @@ crossings: ctrl
 			> build/crossings/$$bench.txt 2>&1; \
 	done
 	$(SIGNOFF) sim benches/crossings.toml vg_sweep -j 2 --corner ss_1v08_125_bcs,ss_1v08_125_wcs --out build/crossings/vg_sweep
+
+# the datasheet's plots and its characteristics table, from the run folder of a make check
+RUN ?= build/signoff/lewleak
+
+datasheet: $(VENV)/ready
+	$(PYTHON) -m lewleak.datasheet $(RUN) $(if $(RUN_LABEL),--label "$(RUN_LABEL)")
 
 clean:
 	rm -rf build

@@ -50,10 +50,10 @@ def fit_decay(time, volts):
     return tau, v_inf, a
 
 
-def conductance_spread(volts, amps, v_rest, i_rest, v_lock=0.05, low=0.005, high=0.1):
-    """Large-signal conductance spread (Gmax - Gmin) / G(v_lock) over low..high above rest.
+def conductance_curve(volts, amps, v_rest, i_rest, low=0.005, high=0.1):
+    """Large-signal conductance G = (I(V) - I(v_rest)) / (V - v_rest) over low..high above rest.
 
-    G = (I(V) - I(v_rest)) / (V - v_rest); returns (spread, g_lock).
+    Returns (volts above rest, G), sorted by voltage.
     """
     v, i = _arrays(volts, amps, minimum=3)
     above = v - v_rest
@@ -63,9 +63,17 @@ def conductance_spread(volts, amps, v_rest, i_rest, v_lock=0.05, low=0.005, high
         raise ValueError("fewer than three points in the span above rest")
     if above[keep].min() > low + slack or above[keep].max() < high - slack:
         raise ValueError("points do not cover the span above rest")
-    g = (i[keep] - i_rest) / above[keep]
     order = np.argsort(above[keep])
-    g_lock = np.interp(v_lock, above[keep][order], g[order])
+    return above[keep][order], ((i[keep] - i_rest) / above[keep])[order]
+
+
+def conductance_spread(volts, amps, v_rest, i_rest, v_lock=0.05, low=0.005, high=0.1):
+    """Large-signal conductance spread (Gmax - Gmin) / G(v_lock) over low..high above rest.
+
+    Returns (spread, g_lock).
+    """
+    above, g = conductance_curve(volts, amps, v_rest, i_rest, low, high)
+    g_lock = np.interp(v_lock, above, g)
     if not g_lock > 0:
         raise ValueError("conductance at the lock point is not positive")
     return (g.max() - g.min()) / g_lock, g_lock
@@ -278,3 +286,16 @@ def spread_shares(values, terms):
     residual = y - y.mean() - (x - x.mean(axis=0)) @ slopes
     shares["remainder"] = (0.0, float(residual.var() / total))
     return shares
+
+
+def energy_per_spike(supply_energy, static_power, window, spikes):
+    """Supply energy of a spiking window less the static power over it, per spike."""
+    figures = np.array([supply_energy, static_power, window], dtype=float)
+    if not np.all(np.isfinite(figures)) or not np.all(figures > 0):
+        raise ValueError("energy, power and window must be positive")
+    if spikes != int(spikes) or spikes < 1:
+        raise ValueError("need a whole number of spikes, at least one")
+    dynamic = supply_energy - static_power * window
+    if not dynamic > 0:
+        raise ValueError("the window draws no more than the static power")
+    return dynamic / spikes

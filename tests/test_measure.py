@@ -269,3 +269,31 @@ def test_window_charge_rejects_bad_windows():
     for starts, stops in (([0.5], [0.4]), ([0.5], [1.5]), ([], []), ([0.1, 0.2], [0.3])):
         with pytest.raises(ValueError):
             measure.window_charge(time, np.ones(11), starts, stops)
+
+
+def test_conductance_curve_of_triode_law():
+    v = 0.2 + np.arange(0.1, -0.0001, -0.0025)
+    above, g = measure.conductance_curve(v, triode(v - 0.2), 0.2, 0.0)
+    assert np.all(np.diff(above) > 0)
+    assert above[0] == pytest.approx(0.005) and above[-1] == pytest.approx(0.1)
+    assert g == pytest.approx(2.5e-6 * (0.25 - 1.3 * above / 2), rel=1e-9)
+
+
+def test_energy_per_spike_takes_out_the_static_part():
+    # 30 uW over 10 us is 300 pJ; 9 spikes share the other 90 pJ
+    energy = measure.energy_per_spike(390e-12, 30e-6, 10e-6, 9)
+    assert energy == pytest.approx(10e-12, rel=1e-9)
+    assert measure.energy_per_spike(390e-12, 15e-6, 10e-6, 9) == pytest.approx(26.67e-12, rel=1e-3)
+
+
+def test_energy_per_spike_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.energy_per_spike(300e-12, 30e-6, 10e-6, 9)
+    with pytest.raises(ValueError):
+        measure.energy_per_spike(390e-12, 30e-6, 10e-6, 0)
+    with pytest.raises(ValueError):
+        measure.energy_per_spike(float("nan"), 30e-6, 10e-6, 9)
+    with pytest.raises(ValueError):
+        measure.energy_per_spike(390e-12, -30e-6, 10e-6, 9)
+    with pytest.raises(ValueError):
+        measure.energy_per_spike(390e-12, 30e-6, 10e-6, 8.5)

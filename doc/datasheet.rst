@@ -1,0 +1,273 @@
+Lewleak datasheet
+=================
+
+Lewleak is a leaky integrate-and-fire neuron for IHP SG13G2, built from sg13_lv devices and run
+from 1.08 to 1.32 V. Its membrane is a 2 pF capacitance held at a 0.2 V rest voltage and drained
+by one to eight triode NMOS leak units of 250 nS each, so the time constant is 8 us divided by the
+number of connected units. A replica servo sets the shared gate of the units so that a scaled
+replica carries exactly the current of an rppd resistor at 50 mV. The time constant then follows
+the resistor's 170 ppm/K instead of a subthreshold current, and holds within a few percent from
+−40 to 125 °C. Input pulses add about 20 fC each, a clocked comparator detects the threshold, and
+the control logic raises spike and resets the membrane to rest.
+
+Block diagram
+-------------
+
+::
+
+            iref ──► MIRROR BANK ──┬── 1 uA ─────────────────────► INPUT STAGE ◄── in (20 ns pulse)
+                                   ├── servo bias ──┐                   │ 20 fC per pulse
+                                   └── preamp tail ─┼──────┐            ▼
+  vtop ─┬─ R_ref ─ M ─ REPLICA (8 units) ─ vrest    │      │   ┌──── vmem ── C_mem (2 pF total) ── vss
+        └─ R_div ─ R_div ─ vrest                    │      │   │      │
+              mid ──► SERVO AMP ◄── M               │      │   │   LEAK ARRAY (8 units, gate-switched) ── vrest
+                        └───────── vg ──────────────┼──────┼───┘      ▲ code[2:0]
+                                                    │      ▼
+  vth ─────────────────────────────────────────────►  PREAMP + LATCH ◄── clk 50 MHz
+                                                           │ cmp
+                                          rst_n ──► CONTROL LOGIC ──► spike
+                                                           │ mem_rst
+                                                     RESET SWITCH (vmem to vrest)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Block
+     - Topology
+     - View in the figures below
+   * - Mirror bank (lewleak_mirror)
+     - NMOS diode on iref, wide-swing cascoded NMOS and PMOS outputs
+     - schematic
+   * - Input stage (lewleak_input)
+     - cascoded PMOS 1 uA source steered between vmem and vrest by the in pulse
+     - schematic
+   * - Leak array (in lewleak_core)
+     - eight triode NMOS units on a shared gate, seven switched by the code, with a cap_cmim
+       dummy for each switched unit
+     - extracted
+   * - Replica and servo (in lewleak_core)
+     - eight units against R_ref (rppd) at 50 mV, two-stage Miller OTA driving vg
+     - extracted
+   * - Comparator (in lewleak_core)
+     - PMOS preamp with a gain above 8, StrongARM latch with PMOS inputs, SR latch
+     - extracted
+   * - Membrane (in lewleak_core)
+     - cap_cmim, sized so that the total on vmem is 2 pF
+     - extracted
+   * - Reset switch (lewleak_reset)
+     - NMOS from vmem to vrest, driven by a kit buffer
+     - schematic
+   * - Control logic (lewleak_ctrl)
+     - kit standard cells from the synthesised RTL
+     - schematic (transistors)
+
+The core (lewleak_core) is drawn, and every figure of a bench that uses it comes from its
+extracted netlist with wiring capacitance. The other blocks are simulated from their schematics.
+The View column of each table below names the view that sets the figure.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal
+   * - iref
+     - input
+     - reference current into the pin, 1 uA
+   * - vrest
+     - input
+     - rest voltage of the membrane, 0.2 V
+   * - vtop
+     - input
+     - replica reference, vrest + 100 mV
+   * - vth
+     - input
+     - firing threshold
+   * - clk
+     - input
+     - comparator and logic clock, 50 MHz
+   * - in
+     - input
+     - input pulses, each adds one charge packet to the membrane while high
+   * - code[2:0]
+     - input
+     - static, code k connects n = k + 1 leak units, τ = 8 us / n
+   * - rst_n
+     - input
+     - active low, holds the membrane at rest and spike low
+   * - spike
+     - output
+     - high for one clock cycle per spike
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 22
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit or note
+   * - Supply vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - −40
+     - 27
+     - 125
+     - °C
+   * - Reference current iref
+     -
+     - 1
+     -
+     - uA
+   * - Rest voltage vrest
+     -
+     - 0.2
+     -
+     - V, through at most 100 Ω
+   * - vtop − vrest
+     -
+     - 100
+     -
+     - mV, through at most 100 Ω
+   * - Threshold vth − vrest
+     - 10
+     -
+     - 100
+     - mV
+   * - Clock frequency
+     -
+     - 50
+     -
+     - MHz
+   * - Input pulse width
+     -
+     - 20
+     -
+     - ns
+   * - Input pulse rate
+     -
+     -
+     - 20
+     - MHz, characterised at 10 MHz (code 2) and 20 MHz (code 8)
+
+The corners of the figures are tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, −40 °C, high-resistance
+and high-capacitance passives) and fast_hot (ff, 1.32 V, 125 °C, low-resistance and
+low-capacitance passives). The crossings of these ranges that no corner holds are listed at the
+end.
+
+Operation
+---------
+
+The code selects the time constant. Each input pulse steers the 1 uA input current onto vmem for
+its 20 ns, which adds about 20 fC (10 mV on 2 pF). Between pulses the membrane decays toward vrest
+with τ = C_mem / (n G_u). The comparator samples vmem against vth on every clock cycle and the
+logic reads its decision on the rising clock edge. A decision above the threshold raises spike for
+one cycle and mem_rst for eight cycles (160 ns), which closes the reset switch and returns the
+membrane to rest. The comparator is ignored while mem_rst is high and for one cycle after, so one
+threshold crossing gives exactly one spike.
+
+Under a steady input rate r with charge Q per pulse, the interval between spikes follows the LIF
+law, t = t_dead + τ ln(1 / (1 − θ / V∞)) with V∞ = Q r / (n G_u) and θ = vth − vrest. The neuron
+fires only while V∞ exceeds θ. With the nominal 20 fC at 10 MHz, V∞ is 0.4 V at code 2 and 0.1 V
+at code 8, so code 8 needs a faster input to reach a 100 mV threshold.
+
+While rst_n is low, mem_rst is held high and the membrane stays at rest whatever the input does.
+The servo needs a few microseconds after the supply comes up before the time constant is valid
+(servo start-up in the table). The threshold range starts at 10 mV above rest to stay well
+clear of the comparator's offset (see Mismatch).
+
+.. include:: characteristics.rst
+
+The noise figures are estimates. ngspice has no periodic noise analysis and its devices make no
+noise in a transient, so the clocked comparator's noise is taken from a .noise analysis at a fixed
+operating point. noise_comparator holds both inputs at rest + 100 mV with the clock high, so that
+the latch is in reset and loads the preamp as it does before it samples. The preamp's
+differential output noise is integrated from 1 kHz to 1 GHz, which covers its whole bandwidth,
+and divided by its low-frequency gain. The latch's own noise during its decision is not included.
+noise_membrane holds the leak, the input stage and the open reset switch at rest and integrates
+the noise on vmem from 100 Hz to 1 GHz, at codes 1 and 8. kT/C is taken with the membrane
+capacitance that the same bench measures. In both benches the bench's source resistors are
+noiseless (noisy=0), so the figures are the IP's own. The membrane noise lies above kT/C, more at
+code 8 than at code 1. In a one-off run at tt with ngspice's per-device noise summary, about half
+of the code-8 noise power came from the servo loop (R_ref and the divider, the servo amplifier's
+input pair and the replica units), which reaches vmem through the channel capacitance of the
+connected units, so the excess grows with the code.
+
+Energy per spike counts the input stage, comparator, logic and reset activity of a firing neuron
+beyond its static draw. Both reference designs give simulated figures on other processes, at other
+supplies and input rates, so the comparison places Lewleak's figures only by order of magnitude.
+Lewleak's static power is the bias current of the mirror, input stage, servo and preamp, and the
+50 MHz clock in the latch and the logic.
+
+Plots
+-----
+
+Each plot's title names its bench, its view and the run that made it. The plots are written by
+``make datasheet`` from the run folder of a ``make check`` run, together with the tables above.
+
+.. figure:: plots/tau_codes.png
+
+   Time constant against the number of connected units at each corner (tau_codes), with 8 us / n.
+
+.. figure:: plots/tau_drift.png
+
+   Time constant against temperature, relative to 27 °C, at each corner's process and supply, codes
+   1 and 8 (tau_drift).
+
+.. figure:: plots/leak_conductance.png
+
+   Large-signal leak conductance (I(V) − I(vrest)) / (V − vrest) over the 100 mV span above rest,
+   relative to its value at 50 mV, codes 1 and 8 (leak_dc).
+
+.. figure:: plots/pulse_train.png
+
+   Membrane, spike and mem_rst at tt under the standard pulse train, code 2, 10 MHz input,
+   threshold rest + 100 mV (pulse_train). The input starts during reset, and rst_n is released at
+   0.5 us.
+
+.. figure:: plots/model_rate.png
+
+   Firing rate against input rate at codes 1, 2, 4 and 8, from the behavioural model
+   (``make curves``).
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at all 32 crossings of process, supply,
+temperature and passive corner (``make crossings``). A crossing is named after its process (NMOS
+first), supply, temperature and passive corner, for example ff_1v32_m40_wcs.
+
+.. include:: one_off_runs.rst
+   :start-after: and the range of the 32 values.
+   :end-before: comparator_decide was run on the core with the redrawn latch
+
+The servo crossover row is held at fast_hot only, and its lowest value over the crossings is in
+the table above. The failures met at the crossings, each mended and kept as a row, and the revision
+of the core that each bench ran on are given in doc/one_off_runs.rst.
+
+Layout
+------
+
+The core measures 113.9 × 300.0 um. It passes the kit's DRC and LVS, and the project's own
+measurement of the latch-up tie distance (LU.b) and the wide-line spacing rules (``make rules``).
+The array and replica units are interleaved with dummy units at the row ends, and the servo,
+preamp and latch input pairs are common-centroid.
+
+.. figure:: plots/lewleak_core_layout.png
+
+   The drawn core, from build/layout/lewleak_core.gds (``make layout-plot``).
