@@ -186,6 +186,10 @@ law, t = t_dead + τ ln(1 / (1 − θ / V∞)) with V∞ = Q r / (n G_u) and θ 
 fires only while V∞ exceeds θ. With the nominal 20 fC at 10 MHz, V∞ is 0.4 V at code 2 and 0.1 V
 at code 8, so code 8 needs a faster input to reach a 100 mV threshold.
 
+The time constant's absolute value follows the rppd sheet resistance and the cap_cmim
+capacitance of the die, so it differs between process corners by about their spread, while at a
+given corner it holds over temperature (time-constant drift in the table).
+
 While rst_n is low, mem_rst is held high and the membrane stays at rest whatever the input does.
 The servo needs a few microseconds after the supply comes up before the time constant is valid
 (servo start-up in the table). The threshold range starts at 10 mV above rest to stay well

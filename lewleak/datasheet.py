@@ -61,7 +61,10 @@ class Run:
                 return (where / name).read_text()
         raise RunError("%s/%s has no log" % (bench, corner))
 
-    def label_of(self, bench):
+    def label_of(self, bench, corner=None):
+        """The run that a bench's folder, or one corner's, was taken from."""
+        if corner and "%s/%s" % (bench, corner) in self.bench_labels:
+            return self.bench_labels["%s/%s" % (bench, corner)]
         return self.bench_labels.get(bench, self.label)
 
     def source(self):
@@ -224,7 +227,7 @@ def pulse_train_plot(run, target):
     table = run.table("pulse_train", "tt", "train.dat")
     try:
         figure = plot.neuron_waveform(table, "pulse_train at tt, code 2 (%s), %s"
-                                      % (run.view("pulse_train"), run.label_of("pulse_train")))
+                                      % (run.view("pulse_train"), run.label_of("pulse_train", "tt")))
     except KeyError as missing:
         raise RunError("pulse_train/tt/train.dat lacks %s" % missing)
     figure.axes[0].title.set_fontsize(9)
@@ -268,9 +271,9 @@ CHARACTERISTICS = (
     ("kT/C of the membrane", "at the corner's temperature", "noise_membrane", "ktc_uv", "uV rms", 1, CORNERS),
     ("Servo phase margin", "worse of codes 1 and 8", "servo_loop", "phase_margin_deg", "°", 1, CORNERS),
     ("Servo crossover", "lower of codes 1 and 8", "servo_loop", "crossover_khz", "kHz", 1, CORNERS),
-    ("Servo DC loop gain", "code 8", "servo_loop", "dc_gain_db", "dB", 1, CORNERS),
+    ("Servo DC loop gain", "lower of codes 1 and 8", "servo_loop", "dc_gain_db", "dB", 1, CORNERS),
     ("Servo start-up", "from vg = 0 to within 1 mV of lock", "servo_startup", "settle_us", "us", 1, CORNERS),
-    ("Servo gate voltage", "locked, code 1", "servo_startup", "vg_v", "V", 1, CORNERS),
+    ("Servo gate voltage", "after start-up, code 1", "servo_startup", "vg_v", "V", 1, CORNERS),
     ("Static power", "clock running, no input, code 2", "static_power", "power_uw", "uW", 1, ("tt",)),
     ("Mirror output error", "worst output over the pin swing", "mirror_dc", "error_pct", "%", 1, CORNERS),
     ("Mirror bias overhead", "beyond the 1 uA reference", "mirror_dc", "overhead_ua", "uA", 1, CORNERS),
@@ -281,13 +284,13 @@ CHARACTERISTICS = (
     ("Reset switch leakage", "100 mV across", "reset_switch", "leak_pa", "pA", 1, CORNERS),
 )
 
-# the reference designs' own figures: energy per spike (pJ), static power (uW), device models
+# the reference designs' own figures, as they give them: energy per spike (pJ), static power (uW)
 REFERENCES = (
     ("Design and Implementation of a Low-Power Mixed-Signal Spiking Neuron, section 4.5",
-     10.12, 26.12, "65 nm CMOS, 10 MHz input"),
+     "10.12", "26.12", "65 nm CMOS, 10 MHz input"),
     ("A Hybrid Leaky Integrate-and-Fire Neuron with Tunable Reset Behavior in 7 nm FinFET "
      "Technology, section 5.5 (hybrid neuron, V_bleed 0.22 V)",
-     0.87682, 0.0063, "predictive 7 nm FinFET models, 0.30 V, 100 nA"),
+     "0.877 (876.82 aJ)", "0.0063 (6.30 nW)", "predictive 7 nm FinFET models, 0.30 V, 100 nA"),
 )
 
 
@@ -349,7 +352,7 @@ def comparison(run):
     power = run.figure("static_power", "tt", "power_uw")
     rows = [["Lewleak, tt (this run)", number(per_spike * 1e12), number(power),
              "IHP SG13G2 sg13_lv, 1.2 V, code 2, 10 MHz input"]]
-    rows += [[title, number(pj), number(uw), models] for title, pj, uw, models in REFERENCES]
+    rows += [list(reference) for reference in REFERENCES]
     return rows
 
 
@@ -369,12 +372,17 @@ def document(run, source):
     lines += ["", "Mismatch", "--------", "",
               "From %s, fixed-seed samples at tt." % run.label_of("tau_codes"), ""]
     lines += list_table(["Parameter", "Where", "Value", "Unit", "View", "Bench"], mismatch(run))
-    sources = sorted({run.label_of("pulse_train"), run.label_of("static_power")})
+    sources = sorted({run.label_of("pulse_train", "tt"), run.label_of("static_power", "tt")})
+    spikes = run.figure("pulse_train", "tt", "spikes")
+    total = run.figure("pulse_train", "tt", "supply_energy_nj") * 1e-9 / spikes
+    static = total - energy(run)
     lines += ["", "Energy", "------", "",
               "Lewleak's energy per spike is the supply energy of the pulse_train window at tt less the "
               "static_power run's supply power over the same window, divided by the window's spikes, "
-              "from %s. Its static power includes the clock pin's share. The two reference designs' "
-              "figures are their own, from simulation." % " and ".join(sources), ""]
+              "from %s. Its static power includes the clock pin's share. The same window draws %s pJ "
+              "from vdd per spike in all, of which %s pJ is the static draw, so at this firing rate the "
+              "bias currents set the neuron's energy. The two reference designs' figures are their own, "
+              "from simulation." % (" and ".join(sources), number(total * 1e12), number(static * 1e12)), ""]
     lines += list_table(["Design", "Energy per spike (pJ)", "Static power (uW)", "Devices and conditions"],
                         comparison(run))
     return "\n".join(lines) + "\n"
@@ -385,13 +393,13 @@ def main(argv=None):
     parser.add_argument("run", help="run folder of signoff run signoff/lewleak.toml")
     parser.add_argument("--label", help="how plots and tables name the run")
     parser.add_argument("--bench-label", action="append", default=[], metavar="BENCH=LABEL",
-                        help="names another run for a bench whose folder was taken from it")
+                        help="names another run for a bench (or BENCH/CORNER) whose folder was taken from it")
     parser.add_argument("--plots", default="doc/plots")
     parser.add_argument("--table", default="doc/characteristics.rst")
     args = parser.parse_args(argv)
     try:
         bench_labels = dict(item.split("=", 1) for item in args.bench_label)
-        run = Run(args.run, args.label or "make check run in %s" % args.run, bench_labels)
+        run = Run(args.run, args.label or "the make check run in %s" % args.run, bench_labels)
         text = document(run, args.run)
         plots = Path(args.plots)
         tau_codes_plot(run, plots / "tau_codes.png")

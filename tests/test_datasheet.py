@@ -98,3 +98,13 @@ def test_number_keeps_three_digits():
     assert datasheet.number(65.6197) == "65.6"
     assert datasheet.number(-0.102727) == "-0.103"
     assert datasheet.number(1234.5) == "1234"
+
+
+def test_bench_labels_name_the_run_of_each_folder(tmp_path):
+    write_run(tmp_path, "b", "tt", "x = 1\n")
+    run = datasheet.Run(tmp_path, "make check A", {"b/tt": "sim B", "c": "sim C"})
+    assert run.label_of("b", "tt") == "sim B"
+    assert run.label_of("b", "fast_hot") == "make check A"
+    assert run.label_of("c", "tt") == "sim C"
+    assert run.label_of("d") == "make check A"
+    assert run.source() == "make check A, except b/tt from sim B; c from sim C"
