@@ -197,6 +197,9 @@ clear of the comparator's offset (see Mismatch).
 
 .. include:: characteristics.rst
 
+Noise
+-----
+
 The noise figures are estimates. ngspice has no periodic noise analysis and its devices make no
 noise in a transient, so the clocked comparator's noise is taken from a .noise analysis at a fixed
 operating point. noise_comparator holds both inputs at rest + 100 mV with the clock high, so that
@@ -211,12 +214,6 @@ code 8 than at code 1. In a one-off run at tt with ngspice's per-device noise su
 of the code-8 noise power came from the servo loop (R_ref and the divider, the servo amplifier's
 input pair and the replica units), which reaches vmem through the channel capacitance of the
 connected units, so the excess grows with the code.
-
-Energy per spike counts the input stage, comparator, logic and reset activity of a firing neuron
-beyond its static draw. Both reference designs give simulated figures on other processes, at other
-supplies and input rates, so the comparison places Lewleak's figures only by order of magnitude.
-Lewleak's static power is the bias current of the mirror, input stage, servo and preamp, and the
-50 MHz clock in the latch and the logic.
 
 Plots
 -----

@@ -379,10 +379,13 @@ def document(run, source):
     lines += ["", "Energy", "------", "",
               "Lewleak's energy per spike is the supply energy of the pulse_train window at tt less the "
               "static_power run's supply power over the same window, divided by the window's spikes, "
-              "from %s. Its static power includes the clock pin's share. The same window draws %s pJ "
-              "from vdd per spike in all, of which %s pJ is the static draw, so at this firing rate the "
-              "bias currents set the neuron's energy. The two reference designs' figures are their own, "
-              "from simulation." % (" and ".join(sources), number(total * 1e12), number(static * 1e12)), ""]
+              "from %s. It counts the input stage, comparator, logic and reset activity of the firing "
+              "neuron. The same window draws %s pJ from vdd per spike in all, of which %s pJ is the "
+              "static draw, so at this firing rate the bias currents of the mirror, input stage, servo and "
+              "preamp, and the 50 MHz clock, set the neuron's energy. The static power includes the clock "
+              "pin's share. The reference designs' figures are their own, from simulation on other "
+              "processes and at other supplies, so the comparison places Lewleak only by order of "
+              "magnitude." % (" and ".join(sources), number(total * 1e12), number(static * 1e12)), ""]
     lines += list_table(["Design", "Energy per spike (pJ)", "Static power (uW)", "Devices and conditions"],
                         comparison(run))
     return "\n".join(lines) + "\n"
