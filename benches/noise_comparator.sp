@@ -33,7 +33,8 @@ rclk clks clk 50 noisy=0
 
 xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 ib_srv ib_pre cmp lewleak_core
 xff q qn clk cmp rstb vdd vss sg13g2_dfrbp_1
-vrst rstb 0 0
+vrst rsts 0 0
+rrst rsts rstb 1k noisy=0
 
 * wiring between the blocks, as estimated in the neuron
 cwibpre ib_pre vss 5f

@@ -212,8 +212,8 @@ capacitance that the same bench measures. In both benches the bench's source res
 noiseless (noisy=0), so the figures are the IP's own. The membrane noise lies above kT/C, more at
 code 8 than at code 1. In a one-off run at tt with ngspice's per-device noise summary, about half
 of the code-8 noise power came from the servo loop (R_ref and the divider, the servo amplifier's
-input pair and the replica units), which reaches vmem through the channel capacitance of the
-connected units, so the excess grows with the code.
+input pair and the replica units), which reaches vmem through the gate line and the channels of
+the connected units, so the excess grows with the code.
 
 Plots
 -----
