@@ -275,6 +275,8 @@ CHARACTERISTICS = (
     ("Servo start-up", "from vg = 0 to within 1 mV of lock", "servo_startup", "settle_us", "us", 1, CORNERS),
     ("Servo gate voltage", "after start-up, code 1", "servo_startup", "vg_v", "V", 1, CORNERS),
     ("Static power", "clock running, no input, code 2", "static_power", "power_uw", "uW", 1, ("tt",)),
+    ("Model spike count against the transistors", "same seeded irregular pulse train", "model_agreement",
+     "count_error_pct", "%", 1, CORNERS),
     ("Mirror output error", "worst output over the pin swing", "mirror_dc", "error_pct", "%", 1, CORNERS),
     ("Mirror bias overhead", "beyond the 1 uA reference", "mirror_dc", "overhead_ua", "uA", 1, CORNERS),
     ("Input charge", "one 20 ns pulse", "input_charge", "q_fc", "fC", 1, CORNERS),
@@ -283,6 +285,9 @@ CHARACTERISTICS = (
     ("Reset switch on-resistance", "vmem 0.2 to 0.3 V", "reset_switch", "ron_kohm", "kΩ", 1, CORNERS),
     ("Reset switch leakage", "100 mV across", "reset_switch", "leak_pa", "pA", 1, CORNERS),
 )
+
+# benches whose figure compares the behavioural model with the transistors
+MODEL_BENCHES = ("model_agreement",)
 
 # the reference designs' own figures, as they give them: energy per spike (pJ), static power (uW)
 REFERENCES = (
@@ -314,7 +319,10 @@ def characteristics(run):
             cells = [number(low), number(values["tt"]), number(high)]
         else:
             cells = ["", number(values["tt"]), ""]
-        rows.append([parameter, conditions] + cells + [unit, run.view(bench), bench])
+        view = run.view(bench)
+        if bench in MODEL_BENCHES:
+            view = "model against %s" % view
+        rows.append([parameter, conditions] + cells + [unit, view, bench])
     return rows
 
 

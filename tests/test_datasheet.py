@@ -108,3 +108,11 @@ def test_bench_labels_name_the_run_of_each_folder(tmp_path):
     assert run.label_of("c", "tt") == "sim C"
     assert run.label_of("d") == "make check A"
     assert run.source() == "make check A, except b/tt from sim B; c from sim C"
+
+
+def test_model_figure_names_both_views(tmp_path, monkeypatch):
+    for corner in datasheet.CORNERS:
+        write_run(tmp_path, "model_agreement", corner, "count_error_pct = 2.5\n")
+    row = ("count", "", "model_agreement", "count_error_pct", "%", 1, datasheet.CORNERS)
+    monkeypatch.setattr(datasheet, "CHARACTERISTICS", (row,))
+    assert datasheet.characteristics(datasheet.Run(tmp_path))[0][6] == "model against core extracted"
