@@ -116,3 +116,12 @@ def test_model_figure_names_both_views(tmp_path, monkeypatch):
     row = ("count", "", "model_agreement", "count_error_pct", "%", 1, datasheet.CORNERS)
     monkeypatch.setattr(datasheet, "CHARACTERISTICS", (row,))
     assert datasheet.characteristics(datasheet.Run(tmp_path))[0][6] == "model against core extracted"
+
+
+def test_left_out_bench_is_dropped_and_said(run, monkeypatch):
+    rows = (("tau", "", "tau_codes", "tau_code1_us", "us", 1, datasheet.CORNERS),
+            ("count", "", "model_agreement", "count_error_pct", "%", 1, datasheet.CORNERS))
+    monkeypatch.setattr(datasheet, "CHARACTERISTICS", rows)
+    with pytest.raises(datasheet.RunError):
+        datasheet.characteristics(run)
+    assert [row[0] for row in datasheet.characteristics(run, ("model_agreement",))] == ["tau"]
