@@ -89,9 +89,6 @@ class Run:
             raise RunError("%s at %s printed %s = %s" % (bench, corner, name, found[0]))
         return number
 
-    def corners(self, bench, name):
-        return {corner: self.figure(bench, corner, name) for corner in CORNERS}
-
     def samples(self, bench):
         found = sorted(p.name for p in (self.spec / bench).glob("tt_sample_*") if p.is_dir())
         if not found:
@@ -106,7 +103,8 @@ class Run:
 
     def view(self, bench):
         """Which view of the core a bench simulated, from the cell netlist of its first run."""
-        runs = sorted(p for p in (self.spec / bench).iterdir() if p.is_dir()) if (self.spec / bench).is_dir() else []
+        folder = self.spec / bench
+        runs = sorted(p for p in folder.iterdir() if p.is_dir()) if folder.is_dir() else []
         if not runs:
             raise RunError("%s has no run of %s" % (self.folder, bench))
         cells = runs[0] / "cells.spice"

@@ -25,7 +25,7 @@ def run(tmp_path):
 def test_figure_reads_command_and_deck_logs(run):
     assert run.figure("tau_codes", "slow_cold", "tau_code1_us") == 8.84
     assert run.figure("mirror_dc", "tt", "error_pct") == 0.49
-    assert run.corners("tau_codes", "tau_code1_us") == {"tt": 8.08, "slow_cold": 8.84, "fast_hot": 7.21}
+    assert run.figure("tau_codes", "fast_hot", "tau_code1_us") == 7.21
 
 
 def test_view_follows_the_cell_netlist(run):
