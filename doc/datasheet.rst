@@ -138,17 +138,17 @@ Operating conditions
      -
      - 0.2
      -
-     - V, through at most 100 Ω
+     - V, characterised through 100 Ω
    * - vtop − vrest
      -
      - 100
      -
-     - mV, through at most 100 Ω
+     - mV, characterised through 100 Ω
    * - Threshold vth − vrest
      - 10
-     -
      - 100
-     - mV
+     - 100
+     - mV, characterised at 100 mV through 1 kΩ
    * - Clock frequency
      -
      - 50
