@@ -263,3 +263,15 @@ their schematics.
        (``signoff sim signoff/lewleak.toml static_power --corner tt`` on the extracted core,
        6387 accepted time points).
      - static_power at tt.
+   * - DR-23
+     - While rst_n was low the flip-flops cleared mem_rst, so the reset switch was open and input
+       pulses during reset charged the membrane toward rest + 0.8 V at code 1.
+     - minor
+     - Reset sets mem_rst and leaves the hold-off count at the tail of a spike's sequence, so the
+       membrane is held at rest throughout reset and cmp is ignored for one cycle after release.
+       Benches that hold the neuron in reset to measure the membrane now hold the reset switch
+       open on its own gate. With the input running through five pulses of reset, pulse_train
+       at tt shows the membrane 3.79 mV above rest (48.0 mV with the earlier logic, same bench
+       and corner).
+     - ctrl_sequence (own row ctrl_reset_holds_membrane, every corner), pulse_train (own row
+       neuron_reset_holds, every corner), logic_bench's reset cases.
