@@ -9,7 +9,7 @@ NEURON_RUN := build/signoff/lewleak.sim.pulse_train/spec/pulse_train/tt
 # benches are started by signoff as python3, so the project's environment comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv ctrl neuron test check crossings clean layout rules layout-plot
+.PHONY: all venv ctrl neuron test check crossings clean layout rules layout-plot logic flow
 
 all: neuron
 
@@ -30,6 +30,13 @@ build/ctrl/lewleak_ctrl.sp: rtl/lewleak_ctrl.sv flow/ctrl_netlist.py $(VENV)/rea
 neuron: ctrl
 	$(SIGNOFF) sim signoff/lewleak.toml pulse_train --corner tt
 	$(PYTHON) -m lewleak.plot $(NEURON_RUN)/train.dat build/plots/neuron_tt.png
+
+# control logic testbench and flow; signoff reads every cell's netlist, so ctrl comes first
+logic: ctrl
+	$(SIGNOFF) sim signoff/lewleak.toml logic_bench
+
+flow: ctrl
+	$(SIGNOFF) sim signoff/lewleak.toml logic_flow
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,7 @@
+# SDC_FILE is gone by this stage, so the constraints come from LOGIC_SDC
+set ::clock_tree_built 1
+source $::env(LOGIC_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,286 @@
+`timescale 1ns / 1ps
+
+module lewleak_ctrl_tb;
+
+  localparam real Period = 20.0;
+  localparam int ResetCycles = 8;
+  localparam int QuietCycles = 1;
+  localparam int RandomCycles = 20000;
+  localparam int Seed = 23;
+  localparam int ShownFailures = 20;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic cmp = 1'b0;
+  logic spike;
+  logic mem_rst;
+
+  int failures = 0;
+  int checks = 0;
+  bit checking = 1'b0;
+
+  lewleak_ctrl dut (
+    .clk(clk),
+    .rst_n(rst_n),
+    .cmp(cmp),
+    .spike(spike),
+    .mem_rst(mem_rst)
+  );
+
+  always #(Period / 2) clk = ~clk;
+
+  // reference model
+  // age counts rising edges since the last accepted decision. Reset stands for the last cycle
+  // of a spike's mem_rst, so release gives mem_rst one more cycle and then the quiet one.
+  int age = 1000;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      age = ResetCycles - 1;
+    end else begin
+      if (age < 1000)
+        age = age + 1;
+      if (cmp && age > ResetCycles + QuietCycles)
+        age = 0;
+    end
+  end
+
+  function automatic logic model_spike();
+    return age == 0;
+  endfunction
+
+  function automatic logic model_mem_rst();
+    return age < ResetCycles;
+  endfunction
+
+  // checks
+  task automatic fail(string what);
+    failures++;
+    if (failures <= ShownFailures)
+      $display("FAIL at %t: %s (spike %b mem_rst %b, model %b %b, rst_n %b cmp %b)",
+               $time, what, spike, mem_rst, model_spike(), model_mem_rst(), rst_n, cmp);
+  endtask
+
+  task automatic compare(string where);
+    checks++;
+    if (spike !== model_spike() || mem_rst !== model_mem_rst())
+      fail({"outputs differ from the model ", where});
+  endtask
+
+  task automatic expect_equal(string what, int seen, int wanted);
+    checks++;
+    if (seen != wanted)
+      fail($sformatf("%s: %0d, expected %0d", what, seen, wanted));
+  endtask
+
+  always @(negedge clk)
+    if (checking)
+      compare("at the falling edge");
+
+  // spike and mem_rst counts over a window, taken at the falling edges
+  int spikes_seen = 0;
+  int reset_cycles_seen = 0;
+  int last_spike_cycle = -1;
+  int shortest_gap = 1000;
+  int cycle = 0;
+
+  always @(negedge clk) begin
+    cycle++;
+    if (spike === 1'b1) begin
+      spikes_seen++;
+      if (last_spike_cycle >= 0 && cycle - last_spike_cycle < shortest_gap)
+        shortest_gap = cycle - last_spike_cycle;
+      last_spike_cycle = cycle;
+    end
+    if (mem_rst === 1'b1)
+      reset_cycles_seen++;
+  end
+
+  task automatic clear_counts();
+    spikes_seen = 0;
+    reset_cycles_seen = 0;
+    last_spike_cycle = -1;
+    shortest_gap = 1000;
+  endtask
+
+  // stimulus, changed on falling edges so that the model and the design sample the same cmp
+  task automatic cycles(int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  task automatic settle();
+    cmp <= 1'b0;
+    cycles(ResetCycles + QuietCycles + 4);
+  endtask
+
+  task automatic pulse_cmp(int length);
+    cmp <= 1'b1;
+    cycles(length);
+    cmp <= 1'b0;
+  endtask
+
+  task automatic assert_reset(string where);
+    rst_n = 1'b0;
+    #1;
+    checks++;
+    if (spike !== 1'b0 || mem_rst !== 1'b1)
+      fail({"reset not applied at once ", where});
+  endtask
+
+  // cmp is sampled at the rising edge after it rises, so an accepted decision shows a spike at
+  // the falling edge half a cycle later
+  int edges_to_spike;
+
+  task automatic edges_until_spike(int limit);
+    edges_to_spike = 0;
+    while (edges_to_spike < limit) begin
+      @(posedge clk);
+      edges_to_spike++;
+      #1;
+      if (spike === 1'b1)
+        return;
+    end
+  endtask
+
+  int random_spikes = 0;
+  int random_resets = 0;
+
+  initial begin
+    int random_state;
+    int chance;
+    int wait_ns;
+
+    $timeformat(-9, 0, " ns", 0);
+
+    // power-up reset
+    #(Period / 4);
+    assert_reset("at power-up");
+    checking = 1'b1;
+    cycles(3);
+    rst_n = 1'b1;
+    settle();
+
+    // cmp held high: a spike every eight reset cycles and one quiet cycle
+    clear_counts();
+    cmp <= 1'b1;
+    cycles(60);
+    cmp <= 1'b0;
+    cycles(ResetCycles + QuietCycles);
+    expect_equal("spikes with cmp held high for 60 cycles", spikes_seen, 6);
+    expect_equal("shortest spike interval with cmp held high", shortest_gap,
+                 ResetCycles + QuietCycles + 1);
+    expect_equal("mem_rst cycles with cmp held high", reset_cycles_seen, 6 * ResetCycles);
+    settle();
+
+    // cmp high for one cycle
+    clear_counts();
+    pulse_cmp(1);
+    cycles(ResetCycles + QuietCycles + 4);
+    expect_equal("spikes for a one-cycle cmp", spikes_seen, 1);
+    expect_equal("mem_rst cycles for a one-cycle cmp", reset_cycles_seen, ResetCycles);
+    settle();
+
+    // cmp in the last ignored cycle, then in the first cycle after the hold-off
+    clear_counts();
+    pulse_cmp(1);
+    cycles(ResetCycles + QuietCycles - 1);
+    pulse_cmp(1);
+    cycles(ResetCycles + QuietCycles + 4);
+    expect_equal("spikes with cmp in the last ignored cycle", spikes_seen, 1);
+    settle();
+
+    clear_counts();
+    pulse_cmp(1);
+    cycles(ResetCycles + QuietCycles);
+    pulse_cmp(1);
+    cycles(ResetCycles + QuietCycles + 4);
+    expect_equal("spikes with cmp just after the hold-off", spikes_seen, 2);
+    expect_equal("spike interval with cmp just after the hold-off", shortest_gap,
+                 ResetCycles + QuietCycles + 1);
+    settle();
+
+    // cmp in the cycle where mem_rst falls
+    clear_counts();
+    pulse_cmp(1);
+    cycles(ResetCycles - 1);
+    pulse_cmp(1);
+    cycles(ResetCycles + QuietCycles + 4);
+    expect_equal("spikes with cmp as mem_rst falls", spikes_seen, 1);
+    settle();
+
+    // rst_n asserted while spike is high, then mid-sequence with mem_rst high
+    pulse_cmp(1);
+    #(Period / 4);
+    checks++;
+    if (spike !== 1'b1)
+      fail("no spike for a one-cycle cmp before the reset case");
+    assert_reset("during a spike");
+    cycles(2);
+    rst_n = 1'b1;
+    cycles(2);
+    pulse_cmp(1);
+    cycles(3);
+    #(Period / 4);
+    assert_reset("while mem_rst is high");
+    cmp <= 1'b1;
+    cycles(2);
+    #(Period / 4);
+    rst_n = 1'b1;
+    edges_until_spike(ResetCycles + QuietCycles + 4);
+    expect_equal("rising edges from release to the first spike, cmp high", edges_to_spike,
+                 QuietCycles + 2);
+    cmp <= 1'b0;
+    settle();
+
+    // mem_rst high throughout reset, with cmp toggling and the clock running
+    #(Period / 4);
+    assert_reset("for the long reset");
+    for (int i = 0; i < 40; i++) begin
+      cmp <= i % 3 != 0;
+      #(Period / 4);
+      checks++;
+      if (mem_rst !== 1'b1 || spike !== 1'b0)
+        fail("mem_rst low or spike high while rst_n is low");
+      #(Period / 4);
+    end
+    cmp <= 1'b0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    settle();
+
+    // seeded random cmp, with short resets at random points of the clock-low half
+    random_state = Seed;
+    for (int i = 0; i < RandomCycles; i++) begin
+      @(negedge clk);
+      case ((i / 2000) % 3)
+        0: chance = 50;
+        1: chance = 10;
+        default: chance = 90;
+      endcase
+      cmp <= ($unsigned($random(random_state)) % 100) < chance;
+      if (($unsigned($random(random_state)) % 400) == 0) begin
+        wait_ns = 1 + $unsigned($random(random_state)) % 8;
+        #(wait_ns);
+        assert_reset("at random");
+        random_resets++;
+        repeat (1 + $unsigned($random(random_state)) % 3) @(negedge clk);
+        #(wait_ns);
+        rst_n = 1'b1;
+      end
+      if (model_spike())
+        random_spikes++;
+    end
+    settle();
+
+    $display("random: %0d cycles, %0d spikes, %0d resets", RandomCycles, random_spikes,
+             random_resets);
+    checks++;
+    if (random_spikes < RandomCycles / 40 || random_resets < RandomCycles / 1000)
+      fail("random sequence too quiet to test the hold-off or the reset");
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
