@@ -97,7 +97,7 @@ def main():
     if missing:
         raise FlowError("not on PATH: " + ", ".join(missing))
 
-    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_flow")) / "flow"
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_flow")).resolve() / "flow"
     # a failed stage leaves its log behind, and make would then take the stage as done
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
