@@ -14,8 +14,8 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {cmp rst_n}]
 set_load 0.005 [all_outputs]
 
-# the latch evaluates in the clk-low half and decides within 5 ns of the falling edge, and holds
-# its decision across the rising edge
+# the latch evaluates in the clk-low half and holds its decision across the rising edge; the budget
+# is its 5 ns decision limit and 1 ns more
 set_input_delay -clock clk -clock_fall -max 6.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 

@@ -8,6 +8,7 @@ module lewleak_ctrl_tb;
   localparam int RandomCycles = 20000;
   localparam int Seed = 23;
   localparam int ShownFailures = 20;
+  localparam int Idle = 1000;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -31,14 +32,15 @@ module lewleak_ctrl_tb;
 
   // reference model
   // age counts rising edges since the last accepted decision. Reset stands for the last cycle
-  // of a spike's mem_rst, so release gives mem_rst one more cycle and then the quiet one.
-  int age = 1000;
+  // of a spike's mem_rst: mem_rst falls at the first rising edge after release, and cmp is
+  // ignored at that edge and the next.
+  int age = Idle;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       age = ResetCycles - 1;
     end else begin
-      if (age < 1000)
+      if (age < Idle)
         age = age + 1;
       if (cmp && age > ResetCycles + QuietCycles)
         age = 0;
@@ -127,8 +129,7 @@ module lewleak_ctrl_tb;
       fail({"reset not applied at once ", where});
   endtask
 
-  // cmp is sampled at the rising edge after it rises, so an accepted decision shows a spike at
-  // the falling edge half a cycle later
+  // rising edges until spike is seen high
   int edges_to_spike;
 
   task automatic edges_until_spike(int limit);
