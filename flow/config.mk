@@ -10,7 +10,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# floorplan
+# floorplan, wide enough for the platform's top-metal stripes and its core rings
 export DIE_AREA = 0 0 95.0 95.0
 export CORE_AREA = 17.5 17.5 77.5 77.5
 export PLACE_DENSITY = 0.5
