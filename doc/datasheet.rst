@@ -102,8 +102,9 @@ Ports
      - static, code k connects n = k + 1 leak units, τ = 8 us / n
    * - rst_n
      - input
-     - active low, holds the membrane at rest and spike low; asserted at any time, released
-       synchronously to clk, at most 4 ns after a rising edge (the logic has no reset synchroniser)
+     - active low, holds the membrane at rest and spike low. It can be asserted at any time and
+       must be released within 4 ns after a rising clk edge, because the logic has no reset
+       synchroniser.
    * - spike
      - output
      - high for one clock cycle per spike
