@@ -1,5 +1,7 @@
 """Waveform measurements of the Lewleak benches."""
 
+import math
+
 import numpy as np
 from scipy.optimize import curve_fit
 
@@ -278,3 +280,46 @@ def spread_shares(values, terms):
     residual = y - y.mean() - (x - x.mean(axis=0)) @ slopes
     shares["remainder"] = (0.0, float(residual.var() / total))
     return shares
+
+
+def leak_table(volts, amps, v_rest):
+    """Large-signal conductance over a sweep from rest up, and the current out of the node at rest.
+
+    Returns (volts above rest, conductance, current at rest). The conductance at rest itself is
+    taken as that of the first point above it.
+    """
+    v, i = _arrays(volts, amps, minimum=3)
+    above = v - v_rest
+    if np.any(np.diff(above) <= 0):
+        raise ValueError("sweep must rise")
+    if above[0] > 1e-4 or above[0] < -1e-3:
+        raise ValueError("sweep does not start at rest")
+    i_rest = float(np.interp(0.0, above, i))
+    keep = above > 1e-4
+    if keep.sum() < 2:
+        raise ValueError("fewer than two points above rest")
+    g = (i[keep] - i_rest) / above[keep]
+    if np.any(g <= 0):
+        raise ValueError("conductance above rest is not positive")
+    return np.concatenate(([0.0], above[keep])), np.concatenate(([g[0]], g)), i_rest
+
+
+def pulse_charge(time, current, starts, stops, quiet_start, quiet_stop):
+    """Mean charge of the pulses in windows [starts[k], stops[k]], above the quiet level.
+
+    The level is the mean current over [quiet_start, quiet_stop], before the first pulse.
+    """
+    if not quiet_stop > quiet_start:
+        raise ValueError("quiet window must end after it starts")
+    level = window_charge(time, current, [quiet_start], [quiet_stop]) / (quiet_stop - quiet_start)
+    spans = np.asarray(stops, dtype=float) - np.asarray(starts, dtype=float)
+    total = window_charge(time, current, starts, stops) - level * spans.sum()
+    return total / len(spans)
+
+
+def decision_edge(spike, first_edge, period):
+    """Falling clock edge whose latch decision the rising edge before spike registered."""
+    k = math.floor((spike - first_edge) / period)
+    if not math.isfinite(spike) or k < 1:
+        raise ValueError("spike at %g s comes before the first rising edge" % spike)
+    return first_edge + k * period - period / 2

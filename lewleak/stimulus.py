@@ -1,5 +1,7 @@
 """Bench sources of the neuron's ports, with the impedances and edges of its port table."""
 
+import random
+
 V_REST = 0.2
 CLOCK_PERIOD = 20e-9
 EDGE = 1e-9
@@ -133,3 +135,63 @@ def running_neuron(units, rate, above_rest=0.1, release=100e-9):
         spike_load(),
         neuron(),
     ])
+
+
+def hold_released():
+    """mem_rst pulled to ground through 1 ohm, as the control logic leaves it after release.
+
+    With rst_n low the logic closes the reset switch, and a stopped clock never releases it, so
+    a bench of the idle membrane overdrives the logic's output inverter.
+    """
+    return "vrelease_src release_s 0 0\nrrelease release_s xneuron.mem_rst 1"
+
+
+def stepped_rate_starts(seed, start, stop, low=5e6, high=12e6, dwell=1e-6):
+    """Seeded input pulse starts whose rate steps to a new value, drawn from low..high, every dwell."""
+    if not 0 < low <= high or not 0 <= start < stop or not dwell > 0:
+        raise ValueError("need 0 < low <= high, 0 <= start < stop and a positive dwell")
+    if 1.0 / high < 2 * EDGE + 20e-9:
+        raise ValueError("pulses at %g Hz would overlap" % high)
+    generator = random.Random(seed)
+    starts = []
+    moment = start
+    segment_end = start
+    rate = None
+    while True:
+        if moment >= segment_end:
+            rate = generator.uniform(low, high)
+            segment_end += dwell
+        if moment >= stop:
+            break
+        starts.append(moment)
+        moment += 1.0 / rate
+    return starts
+
+
+def pulse_list(starts, width=20e-9):
+    """Input pulses at the given start times as one PWL source with EDGE-long edges, through 50 ohm.
+
+    width counts from the middle of each edge, as in pulses().
+    """
+    if len(starts) == 0:
+        raise ValueError("no pulses")
+    high = width - EDGE
+    points = ["0 0"]
+    last = 0.0
+    for begin in starts:
+        if begin < last + EDGE or begin <= 0:
+            raise ValueError("pulse at %g s overlaps the one before" % begin)
+        for moment, level in ((begin, "0"), (begin + EDGE, "{vdd}"), (begin + EDGE + high, "{vdd}"),
+                              (begin + 2 * EDGE + high, "0")):
+            points.append("%.6gn %s" % (moment * 1e9, level))
+        last = begin + 2 * EDGE + high
+    lines = ["vin_src in_s 0 pwl(%s" % " ".join(points[:4])]
+    for k in range(4, len(points), 4):
+        lines.append("+ " + " ".join(points[k:k + 4]))
+    lines[-1] += ")"
+    return "\n".join(lines) + "\nrin in_s in 50"
+
+
+def charge_centres(starts, width=20e-9):
+    """Middle of each pulse of pulse_list, where the model places its charge."""
+    return [begin + EDGE / 2 + width / 2 for begin in starts]

@@ -269,3 +269,51 @@ def test_window_charge_rejects_bad_windows():
     for starts, stops in (([0.5], [0.4]), ([0.5], [1.5]), ([], []), ([0.1, 0.2], [0.3])):
         with pytest.raises(ValueError):
             measure.window_charge(time, np.ones(11), starts, stops)
+
+
+def test_leak_table_finds_conductance_and_rest_current():
+    v = 0.2 + np.arange(0, 0.1001, 0.0025)
+    i = -0.3e-9 + 750e-9 * (v - 0.2) + 1e-6 * (v - 0.2) ** 2
+    above, g, i_rest = measure.leak_table(v, i, 0.2)
+    assert i_rest == pytest.approx(-0.3e-9, abs=1e-15)
+    assert above[0] == 0 and above[-1] == pytest.approx(0.1)
+    assert g[-1] == pytest.approx(750e-9 + 1e-7, rel=1e-6)
+    assert g[0] == pytest.approx(750e-9 + 1e-6 * 0.0025, rel=1e-6)
+    # an offset of the opposite sign is read as such
+    assert measure.leak_table(v, i + 0.6e-9, 0.2)[2] == pytest.approx(0.3e-9, abs=1e-15)
+
+
+def test_leak_table_rejects_garbage():
+    v = 0.2 + np.arange(0, 0.1001, 0.0025)
+    with pytest.raises(ValueError):
+        measure.leak_table(v, -(v - 0.2) * 1e-6, 0.2)
+    with pytest.raises(ValueError):
+        measure.leak_table(v[::-1], (v[::-1] - 0.2) * 1e-6, 0.2)
+    with pytest.raises(ValueError):
+        measure.leak_table(v + 0.01, (v - 0.2) * 1e-6, 0.2)
+    with pytest.raises(ValueError):
+        measure.leak_table(v, np.full_like(v, np.nan), 0.2)
+
+
+def test_pulse_charge_counts_each_pulse_above_the_quiet_level():
+    t = np.linspace(0, 600e-9, 6001)
+    current = np.full_like(t, 5e-9)
+    for start in (200e-9, 300e-9, 400e-9, 500e-9):
+        current[(t >= start) & (t < start + 20e-9)] += 1e-6
+    starts = np.array([190e-9, 290e-9, 390e-9, 490e-9])
+    charge = measure.pulse_charge(t, current, starts, starts + 80e-9, 90e-9, 190e-9)
+    assert charge == pytest.approx(20e-15, rel=0.01)
+    assert measure.pulse_charge(t, -current, starts, starts + 80e-9, 90e-9, 190e-9) == pytest.approx(-20e-15, rel=0.01)
+    with pytest.raises(ValueError):
+        measure.pulse_charge(t, current, starts, starts + 80e-9, 190e-9, 90e-9)
+    with pytest.raises(ValueError):
+        measure.pulse_charge(t, current, starts, starts + 200e-9, 90e-9, 190e-9)
+
+
+def test_decision_edge_is_the_falling_edge_before_the_registering_edge():
+    assert measure.decision_edge(505.9e-9, 5.5e-9, 20e-9) == pytest.approx(495.5e-9)
+    assert measure.decision_edge(525.4e-9, 5.5e-9, 20e-9) == pytest.approx(495.5e-9)
+    with pytest.raises(ValueError):
+        measure.decision_edge(10e-9, 5.5e-9, 20e-9)
+    with pytest.raises(ValueError):
+        measure.decision_edge(float("nan"), 5.5e-9, 20e-9)

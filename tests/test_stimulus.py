@@ -47,3 +47,29 @@ def test_supply_ramp_in_segments_ends_at_full_supply_and_reference():
     assert stimulus.supplies(1e-6) == stimulus.supplies(1e-6, segments=1)
     with pytest.raises(ValueError):
         stimulus.supplies(1e-6, segments=0)
+
+
+def test_stepped_rates_are_seeded_and_stay_in_their_range():
+    starts = stimulus.stepped_rate_starts(7, 200e-9, 12e-6)
+    assert starts == stimulus.stepped_rate_starts(7, 200e-9, 12e-6)
+    assert starts != stimulus.stepped_rate_starts(8, 200e-9, 12e-6)
+    gaps = [b - a for a, b in zip(starts, starts[1:])]
+    assert min(gaps) >= 1 / 12e6 - 1e-15 and max(gaps) <= 1 / 5e6 + 1e-15
+    # the rate steps, so more than one gap occurs
+    assert len({round(gap * 1e12) for gap in gaps}) > 3
+    with pytest.raises(ValueError):
+        stimulus.stepped_rate_starts(7, 200e-9, 12e-6, low=5e6, high=50e6)
+
+
+def test_pulse_list_draws_each_pulse_with_edges():
+    line = stimulus.pulse_list([200e-9, 337.5e-9])
+    text = re.search(r"pwl\((.*)\)", line.replace("\n+", ""), re.S).group(1)
+    words = text.split()
+    times = [float(words[k].rstrip("n")) for k in range(0, len(words), 2)]
+    assert times == pytest.approx([0, 200, 201, 220, 221, 337.5, 338.5, 357.5, 358.5])
+    assert line.endswith("rin in_s in 50")
+    assert stimulus.charge_centres([200e-9]) == pytest.approx([210.5e-9])
+    with pytest.raises(ValueError):
+        stimulus.pulse_list([200e-9, 215e-9])
+    with pytest.raises(ValueError):
+        stimulus.pulse_list([])

@@ -1,0 +1,177 @@
+"""Block simulations that give the behavioural model its parameters, at the run's corner.
+
+Every run instantiates the neuron, so signoff's netlist (the extracted core where it has one)
+is what the model is fitted to.
+"""
+
+import numpy as np
+
+from lewleak import measure, model, spice, stimulus
+
+# the code and threshold of the model benches, off the pulse train's code 2 and 100 mV; the
+# threshold lies between the fourth and fifth pulse's 10 mV steps, so the pulses needed to reach
+# it do not hang on a fraction of a millivolt
+UNITS = 3
+THRESHOLD = 0.045
+
+# the span of the conductance table, and the point at which it is printed
+SPAN = 0.1
+G_POINT = 0.05
+
+# the comparator ramp: from 5 mV below the threshold to 5 mV above at 20 mV/us, 0.4 mV a cycle
+RAMP_HALF = 0.005
+RAMP_START = 200e-9
+RAMP_TIME = 0.5e-6
+RELEASE = 100e-9
+
+
+def released_neuron(units):
+    return stimulus.idle_neuron(units) + "\n" + stimulus.hold_released()
+
+
+def capacitance(units, frequency=1e4):
+    """Membrane capacitance from the imaginary part of the admittance at vmem."""
+    body = released_neuron(units) + """
+iprobe 0 xneuron.vmem dc 0 ac 1
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1 %g %g
+let y = 1 / v(xneuron.vmem)
+let yi = imag(y)
+wrdata model_cmem.dat yi
+.endc
+""" % (frequency, frequency)
+    spice.run("model_cmem", body)
+    table = spice.read_table(spice.corner()["dir"] / "model_cmem.dat")
+    farads = float(table["yi"][0]) / (2 * np.pi * frequency)
+    if not farads > 0:
+        raise ValueError("membrane admittance is not capacitive")
+    return farads
+
+
+def leak(units):
+    """Conductance table over 0 to SPAN above rest, and the current into vmem at rest."""
+    body = released_neuron(units) + "\nvforce xneuron.vmem 0 dc %g" % stimulus.V_REST + """
+.control
+set wr_singlescale
+set wr_vecnames
+save vforce#branch vrest
+op
+let start = v(vrest)
+let stop = start + %g
+dc vforce $&start $&stop 0.0025
+let ileak = -vforce#branch
+wrdata model_leak.dat ileak v(vrest)
+.endc
+""" % SPAN
+    spice.run("model_leak", body)
+    table = spice.read_table(spice.corner()["dir"] / "model_leak.dat")
+    above, conductance, i_rest = measure.leak_table(table["v-sweep"], table["ileak"], table["v(vrest)"][0])
+    if above[-1] < SPAN - 1e-4:
+        raise ValueError("leak sweep stopped %g V above rest" % above[-1])
+    return above, conductance, -i_rest
+
+
+def charge(units, above_rest, pulses=4, period=100e-9, delay=200e-9):
+    """Charge of one 20 ns input pulse into vmem held above_rest by a bench source."""
+    body = "\n".join([
+        stimulus.supplies(),
+        stimulus.threshold(),
+        stimulus.code(units),
+        stimulus.clock(running=False),
+        stimulus.reset(release=None),
+        stimulus.pulses(rate=1 / period, delay=delay),
+        stimulus.spike_load(),
+        stimulus.neuron(),
+        stimulus.hold_released(),
+        "vforce force_s 0 dc %g" % (stimulus.V_REST + above_rest),
+        "rforce force_s xneuron.vmem 1",
+    ]) + """
+.control
+set wr_singlescale
+set wr_vecnames
+save vforce#branch
+tran 0.1n %g 0 0.5n
+let iin = vforce#branch
+wrdata model_charge.dat iin
+.endc
+""" % (delay + pulses * period)
+    spice.run("model_charge", body)
+    table = spice.read_table(spice.corner()["dir"] / "model_charge.dat")
+    # the source sinks what the input stage drives into vmem, so its branch current rises by it
+    starts = delay - 10e-9 + period * np.arange(pulses)
+    return measure.pulse_charge(table["time"], table["iin"], starts, starts + 80e-9,
+                                delay - 110e-9, delay - 10e-9)
+
+
+def comparator_and_reset(units, threshold):
+    """Trip point against the threshold on a slow rise of vmem, and the mem_rst width after it.
+
+    The whole neuron runs clocked, with vmem pulled up through 20 kohm, so its first spike marks
+    the trip and the reset that follows it is the dead time. Returns (offset, dead time, run).
+    """
+    low = stimulus.V_REST + threshold - RAMP_HALF
+    high = stimulus.V_REST + threshold + RAMP_HALF
+    stop = RAMP_START + RAMP_TIME + 200e-9
+    body = "\n".join([
+        stimulus.supplies(),
+        stimulus.threshold(threshold),
+        stimulus.code(units),
+        stimulus.clock(),
+        stimulus.reset(release=RELEASE),
+        stimulus.pulses(rate=None),
+        stimulus.spike_load(),
+        stimulus.neuron(),
+        "vramp ramp_s 0 pwl(0 %g %g %g %g %g)" % (low, RAMP_START, low, RAMP_START + RAMP_TIME, high),
+        "rramp ramp_s xneuron.vmem 20k",
+    ]) + """
+.control
+set wr_singlescale
+set wr_vecnames
+save spike xneuron.vmem xneuron.mem_rst vth vrest
+{tran}
+wrdata model_trip.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) v(vth) v(vrest)
+.endc
+"""
+    run = spice.run_clocked("model_trip", body, stop)
+    table = spice.read_table(spice.corner()["dir"] / "model_trip.dat")
+    time = table["time"]
+    vdd = spice.corner()["vdd"]
+    spikes = measure.crossings(time, table["v(spike)"], vdd / 2)
+    if spikes.size == 0:
+        raise ValueError("no spike on the ramp through the threshold")
+    decided = measure.decision_edge(spikes[0], stimulus.CLOCK_DELAY + stimulus.EDGE / 2,
+                                    stimulus.CLOCK_PERIOD)
+    if decided < RAMP_START:
+        raise ValueError("spike before the ramp began")
+    above = np.interp(decided, time, table["v(xneuron.vmem)"] - table["v(vrest)"])
+    applied = np.interp(decided, time, table["v(vth)"] - table["v(vrest)"])
+    widths = measure.pulse_widths(time, table["v(xneuron.mem_rst)"], vdd / 2)
+    if widths.size == 0:
+        raise ValueError("no complete reset after the spike")
+    return above - applied, float(widths[0]), run
+
+
+def parameters(units, threshold):
+    """Every parameter of the model at code n = units; returns (parameters, clocked run)."""
+    farads = capacitance(units)
+    above, conductance, offset = leak(units)
+    coulombs = charge(units, threshold / 2)
+    trip, dead, run = comparator_and_reset(units, threshold)
+    found = model.Parameters(capacitance=farads, above_rest=above, conductance=conductance,
+                             offset_current=offset, charge=coulombs, threshold_offset=trip,
+                             dead_time=dead)
+    return model.check(found), run
+
+
+def figures(found):
+    """The printed figures of a parameter set."""
+    return {
+        "charge_fc": found.charge * 1e15,
+        "cmem_pf": found.capacitance * 1e12,
+        "g_ns": float(np.interp(G_POINT, found.above_rest, found.conductance)) * 1e9,
+        "offset_na": found.offset_current * 1e9,
+        "dead_ns": found.dead_time * 1e9,
+        "threshold_offset_mv": found.threshold_offset * 1e3,
+    }
