@@ -9,7 +9,7 @@ NEURON_RUN := build/signoff/lewleak.sim.pulse_train/spec/pulse_train/tt
 # benches are started by signoff as python3, so the project's environment comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv ctrl neuron test check crossings clean layout rules layout-plot
+.PHONY: all venv ctrl neuron test check crossings clean layout rules layout-plot curves
 
 all: neuron
 
@@ -67,6 +67,13 @@ crossings: ctrl
 			> build/crossings/$$bench.txt 2>&1; \
 	done
 	$(SIGNOFF) sim benches/crossings.toml vg_sweep -j 2 --corner ss_1v08_125_bcs,ss_1v08_125_wcs --out build/crossings/vg_sweep
+
+# the model's records too long for CI, from the parameters of the model_params run at typical
+PARAMS_RUN := build/signoff/lewleak.sim.model_params/spec/model_params/tt
+
+curves: ctrl layout venv
+	$(SIGNOFF) sim signoff/lewleak.toml model_params --corner tt
+	$(PYTHON) -m lewleak.curves $(PARAMS_RUN)/model_params.json doc/plots
 
 clean:
 	rm -rf build

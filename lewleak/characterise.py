@@ -109,7 +109,9 @@ def comparator_and_reset(units, threshold):
     """Trip point against the threshold on a slow rise of vmem, and the mem_rst width after it.
 
     The whole neuron runs clocked, with vmem pulled up through 20 kohm, so its first spike marks
-    the trip and the reset that follows it is the dead time. Returns (offset, dead time, run).
+    the trip and the reset that follows it is the dead time. The pull drops below the threshold
+    at the top of the ramp, because a second firing decision after the reset stopped the
+    trapezoidal run at typical. Returns (offset, dead time, run).
     """
     low = stimulus.V_REST + threshold - RAMP_HALF
     high = stimulus.V_REST + threshold + RAMP_HALF
@@ -123,7 +125,8 @@ def comparator_and_reset(units, threshold):
         stimulus.pulses(rate=None),
         stimulus.spike_load(),
         stimulus.neuron(),
-        "vramp ramp_s 0 pwl(0 %g %g %g %g %g)" % (low, RAMP_START, low, RAMP_START + RAMP_TIME, high),
+        "vramp ramp_s 0 pwl(0 %g %g %g %g %g %g %g)" % (low, RAMP_START, low, RAMP_START + RAMP_TIME, high,
+                                                    RAMP_START + RAMP_TIME + 10e-9, low - RAMP_HALF),
         "rramp ramp_s xneuron.vmem 20k",
     ]) + """
 .control
