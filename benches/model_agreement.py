@@ -2,9 +2,9 @@
 
 from lewleak import characterise, measure, model, spice, stimulus
 
-SEED = 7
+SEED = 2
 START = 200e-9
-STOP = 12e-6
+STOP = 7e-6
 # spikes this close to the end may be registered in one record and not the other
 TAIL = 100e-9
 
@@ -33,10 +33,13 @@ save spike xneuron.vmem xneuron.mem_rst
 wrdata agreement.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst)
 .endc
 """
-    run = spice.run_clocked("agreement", body, STOP)
+    run = spice.run_clocked("agreement", body, STOP, attempts=characterise.ATTEMPTS)
     table = spice.read_table(spice.corner()["dir"] / "agreement.dat")
-    measured = measure.crossings(table["time"], table["v(spike)"], spice.corner()["vdd"] / 2)
+    level = spice.corner()["vdd"] / 2
+    measured = measure.crossings(table["time"], table["v(spike)"], level)
     measured = measured[measured < STOP - TAIL]
+    stray = measure.stray_events(table["time"], table["v(xneuron.mem_rst)"], table["v(spike)"], level,
+                                 characterise.FIRST_EDGE, stimulus.CLOCK_PERIOD)
 
     # model
     modelled = model.run(found, stimulus.charge_centres(starts), threshold, STOP - TAIL,
@@ -48,6 +51,7 @@ wrdata agreement.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst)
         count_error_pct=100.0 * abs(modelled.size / measured.size - 1),
         spikes=measured.size,
         model_spikes=modelled.size,
+        stray_events=stray,
         pulses=len(starts),
         accepted_points=run.accepted_points,
         trip_points=trip_run.accepted_points,

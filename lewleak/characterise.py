@@ -8,11 +8,11 @@ import numpy as np
 
 from lewleak import measure, model, spice, stimulus
 
-# the code and threshold of the model benches, off the pulse train's code 2 and 100 mV; the
-# threshold lies between the fourth and fifth pulse's 10 mV steps, so the pulses needed to reach
-# it do not hang on a fraction of a millivolt
+# the code and threshold of the model benches, off the pulse train's code 2 and 100 mV. The
+# threshold lies halfway between the second and third pulse's 10 mV steps, so the pulses needed
+# to reach it do not hang on a fraction of a millivolt, and 7 us of input hold over 10 spikes.
 UNITS = 3
-THRESHOLD = 0.045
+THRESHOLD = 0.025
 
 # the span of the conductance table, and the point at which it is printed
 SPAN = 0.1
@@ -23,6 +23,12 @@ RAMP_HALF = 0.005
 RAMP_START = 200e-9
 RAMP_TIME = 0.5e-6
 RELEASE = 100e-9
+
+# the trapezoidal attempt at a 0.5 ns step limit. At 1 ns a slow decision at slow_cold, 3 ns
+# after the falling clock edge, fell inside one step in which the logic's flip-flops changed
+# state with the clock low (design note "Logic state jumps in clocked runs").
+ATTEMPTS = ((0.5e-9, spice.CLOCKED_ATTEMPTS[0][1]), spice.CLOCKED_ATTEMPTS[1])
+FIRST_EDGE = stimulus.CLOCK_DELAY + stimulus.EDGE / 2
 
 
 def released_neuron(units):
@@ -137,15 +143,17 @@ save spike xneuron.vmem xneuron.mem_rst vth vrest
 wrdata model_trip.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) v(vth) v(vrest)
 .endc
 """
-    run = spice.run_clocked("model_trip", body, stop)
+    run = spice.run_clocked("model_trip", body, stop, attempts=ATTEMPTS)
     table = spice.read_table(spice.corner()["dir"] / "model_trip.dat")
     time = table["time"]
     vdd = spice.corner()["vdd"]
     spikes = measure.crossings(time, table["v(spike)"], vdd / 2)
     if spikes.size == 0:
         raise ValueError("no spike on the ramp through the threshold")
-    decided = measure.decision_edge(spikes[0], stimulus.CLOCK_DELAY + stimulus.EDGE / 2,
-                                    stimulus.CLOCK_PERIOD)
+    if measure.stray_events(time, table["v(xneuron.mem_rst)"], table["v(spike)"], vdd / 2, FIRST_EDGE,
+                            stimulus.CLOCK_PERIOD):
+        raise ValueError("spike or mem_rst rose out of the logic's sequence in the trip run")
+    decided = measure.decision_edge(spikes[0], FIRST_EDGE, stimulus.CLOCK_PERIOD)
     if decided < RAMP_START:
         raise ValueError("spike before the ramp began")
     above = np.interp(decided, time, table["v(xneuron.vmem)"] - table["v(vrest)"])

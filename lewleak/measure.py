@@ -323,3 +323,21 @@ def decision_edge(spike, first_edge, period):
     if not math.isfinite(spike) or k < 1:
         raise ValueError("spike at %g s comes before the first rising edge" % spike)
     return first_edge + k * period - period / 2
+
+
+def stray_events(time, mem_rst, spike, level, first_edge, period, window=2e-9):
+    """Rises of spike or mem_rst that break the control logic's sequence.
+
+    After release, spike and mem_rst rise together within window after a rising clock edge, and
+    at no other time. Counts each rise of either that has no partner or lies off an edge.
+    """
+    resets = crossings(time, mem_rst, level)
+    spikes = crossings(time, spike, level)
+    stray = 0
+    for own, other in ((resets, spikes), (spikes, resets)):
+        for rise in own:
+            paired = other.size and np.min(np.abs(other - rise)) <= window
+            on_edge = (rise - first_edge) % period <= window
+            if not (paired and on_edge):
+                stray += 1
+    return stray

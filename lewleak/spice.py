@@ -114,7 +114,7 @@ CLOCKED_ATTEMPTS = (
 ClockedRun = namedtuple("ClockedRun", "log step_limit accepted_points")
 
 
-def run_clocked(name, body, stop, timeout=2700):
+def run_clocked(name, body, stop, timeout=2700, attempts=CLOCKED_ATTEMPTS):
     """Run a whole-neuron transient with its clock running; body's .control holds {tran}.
 
     The first attempt is trapezoidal at reltol 1e-3. A step across the latch's firing decision
@@ -122,12 +122,12 @@ def run_clocked(name, body, stop, timeout=2700):
     with a timestep failure; such a run is repeated once with gear and Newton converged tighter. signoff takes any printed error as a failed
     run, so a retry is logged in retries.log in the run folder. Returns the log and step limit of
     the run that went through, and the time points accepted by every attempt, so that a retry
-    shows in the count.
+    shows in the count. attempts replaces the step control of each attempt.
     """
     if "{tran}" not in body:
         raise ValueError("body has no {tran} line")
     spent = 0
-    for attempt, (step, options) in enumerate(CLOCKED_ATTEMPTS, 1):
+    for attempt, (step, options) in enumerate(attempts, 1):
         deck = "%s%d" % (name, attempt)
         text = ".option %s %s\n%s" % (options, NODE_SHUNT, body)
         text = text.replace("{tran}", "tran 0.5n %g 0 %g\nrusage accept" % (stop, step))
@@ -135,12 +135,12 @@ def run_clocked(name, body, stop, timeout=2700):
             log = run(deck, text, timeout=timeout)
             return ClockedRun(log, step, spent + accepted_points(log))
         except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(CLOCKED_ATTEMPTS):
+            if "timestep too small" not in str(error).lower() or attempt == len(attempts):
                 raise
             spent += accepted_points((corner()["dir"] / (deck + ".log")).read_text())
             with open(corner()["dir"] / "retries.log", "a") as retries:
                 retries.write("%s, repeated with %s and a %g ns step limit\n"
-                              % (error, CLOCKED_ATTEMPTS[attempt][1], CLOCKED_ATTEMPTS[attempt][0] * 1e9))
+                              % (error, attempts[attempt][1], attempts[attempt][0] * 1e9))
 
 
 def accepted_points(log):

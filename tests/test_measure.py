@@ -317,3 +317,30 @@ def test_decision_edge_is_the_falling_edge_before_the_registering_edge():
         measure.decision_edge(10e-9, 5.5e-9, 20e-9)
     with pytest.raises(ValueError):
         measure.decision_edge(float("nan"), 5.5e-9, 20e-9)
+
+
+def logic_trace(resets, spikes, stop=1e-6):
+    t = np.arange(0, stop, 0.1e-9)
+    mem_rst = np.zeros_like(t)
+    spike = np.zeros_like(t)
+    for start in resets:
+        mem_rst[(t >= start) & (t < start + 160e-9)] = 1.2
+    for start in spikes:
+        spike[(t >= start) & (t < start + 20e-9)] = 1.2
+    return t, mem_rst, spike
+
+
+def test_stray_events_pass_the_logic_sequence():
+    t, mem_rst, spike = logic_trace([105.9e-9, 405.9e-9], [106e-9, 406e-9])
+    assert measure.stray_events(t, mem_rst, spike, 0.6, 5.5e-9, 20e-9) == 0
+
+
+def test_stray_events_count_a_lone_reset_a_lone_spike_and_an_off_edge_pair():
+    t, mem_rst, spike = logic_trace([105.9e-9, 438.9e-9], [106e-9])
+    assert measure.stray_events(t, mem_rst, spike, 0.6, 5.5e-9, 20e-9) == 1
+    t, mem_rst, spike = logic_trace([105.9e-9], [106e-9, 626e-9])
+    assert measure.stray_events(t, mem_rst, spike, 0.6, 5.5e-9, 20e-9) == 1
+    t, mem_rst, spike = logic_trace([438.9e-9], [439e-9])
+    assert measure.stray_events(t, mem_rst, spike, 0.6, 5.5e-9, 20e-9) == 2
+    with pytest.raises(ValueError):
+        measure.stray_events(t[:1], mem_rst[:1], spike[:1], 0.6, 5.5e-9, 20e-9)

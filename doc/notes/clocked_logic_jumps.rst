@@ -1,0 +1,28 @@
+Logic state jumps in clocked runs
+=================================
+
+The first model_agreement runs, at code 3 with the threshold 25 mV above rest, used
+spice.run_clocked as the pulse-train benches do (trapezoidal at a 1 ns step limit, then gear with
+tighter Newton at 2 ns after a timestep failure). At slow_cold the trapezoidal attempt went
+through, but the transistor neuron gave 11 spikes against the model's 14 (count error 27 %).
+Its first mem_rst pulse rose at 438.84 ns with no spike, 3.3 ns after a falling clock edge, where
+no flip-flop of the logic can change state. A rerun of the first 560 ns with more nodes saved
+showed cmp rising 3.3 ns after the falling edge (a slow decision at 0.6 mV overdrive), and within
+the same accepted 1 ns step count_0, count_2, n_01 and n_00 of the logic all changed state with
+the clock low. The solver had found another state of the flip-flops across a step that held the
+comparator's output edge. Three more such events followed in the same run. At fast_hot the
+trapezoidal attempt stopped at 1.205 us and the gear repeat went through with one spike at
+1204.8 ns, 0.7 ns before a rising clock edge, which is the same fault.
+
+The same window with a 0.5 ns step limit on the trapezoidal attempt gave cmp at 439.09 ns and
+spike and mem_rst together at 446.0 ns, on the rising edge, with 1801 accepted points against
+1392 and 27 s of CPU against 22 s. The gear repeat at 2 ns gave the same edge with 2612 points
+in 47 s.
+
+The model's clocked runs now make their trapezoidal attempt at 0.5 ns (characterise.ATTEMPTS).
+model_agreement prints stray_events, the rises of spike or mem_rst that lie off a rising clock
+edge or lack their partner, and the own row model_agreement_stray_events holds it at zero. The
+comparator trip run of the characterisation fails on any such event.
+
+Note that the early_spikes figure of the pulse-train benches does not see this fault when vmem is
+near the threshold, and those benches still step at 1 ns. They were not changed here.
