@@ -8,11 +8,12 @@ import numpy as np
 
 from lewleak import measure, model, spice, stimulus
 
-# the code and threshold of the model benches, off the pulse train's code 2 and 100 mV. The
-# threshold lies halfway between the second and third pulse's 10 mV steps, so the pulses needed
-# to reach it do not hang on a fraction of a millivolt, and 7 us of input hold over 10 spikes.
+# the code and threshold of the model benches, off the pulse train's code 2 and 100 mV. Two
+# pulses at 12 MHz lift vmem at most 21 mV (fast_hot) and three at 5 MHz at least 25.6 mV
+# (slow_cold), so the trip point sits 2 mV from both and no spike hangs on a slow decision at a
+# fraction of a millivolt's overdrive. 7 us of input hold over 10 spikes.
 UNITS = 3
-THRESHOLD = 0.025
+THRESHOLD = 0.023
 
 # the span of the conductance table, and the point at which it is printed
 SPAN = 0.1
@@ -24,10 +25,10 @@ RAMP_START = 200e-9
 RAMP_TIME = 0.5e-6
 RELEASE = 100e-9
 
-# the trapezoidal attempt at a 0.5 ns step limit. At 1 ns a slow decision at slow_cold, 3 ns
-# after the falling clock edge, fell inside one step in which the logic's flip-flops changed
-# state with the clock low (design note "Logic state jumps in clocked runs").
-ATTEMPTS = ((0.5e-9, spice.CLOCKED_ATTEMPTS[0][1]), spice.CLOCKED_ATTEMPTS[1])
+# the trapezoidal attempt at a 0.5 ns step limit and reltol 1e-4. At 1 ns and reltol 1e-3 a slow
+# decision, 2 to 3 ns after the falling clock edge, fell inside one step in which the logic's
+# flip-flops changed state with the clock low (design note "Logic state jumps in clocked runs").
+ATTEMPTS = ((0.5e-9, "method=trap reltol=1e-4"), spice.CLOCKED_ATTEMPTS[1])
 FIRST_EDGE = stimulus.CLOCK_DELAY + stimulus.EDGE / 2
 
 

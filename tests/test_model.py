@@ -67,15 +67,16 @@ def test_pulses_during_the_dead_time_are_lost():
     assert len(after) == 2 and after[1] - after[0] == pytest.approx(10 * PERIOD)
 
 
-def test_spike_count_holds_when_the_step_is_halved():
+@pytest.mark.parametrize("seed, threshold, stop", [(2, 0.023, 7e-6), (7, 0.045, 12e-6)])
+def test_spike_count_holds_when_the_step_is_halved(seed, threshold, stop):
     parameters = model.Parameters(capacitance=2e-12, above_rest=[0.0, 0.05, 0.1],
                                   conductance=[700e-9, 750e-9, 820e-9], offset_current=0.3e-9,
                                   charge=20e-15, threshold_offset=0.001, dead_time=160e-9)
-    starts = stimulus.stepped_rate_starts(7, 200e-9, 11.7e-6)
+    starts = stimulus.stepped_rate_starts(seed, 200e-9, stop - 300e-9)
     centres = stimulus.charge_centres(starts)
-    coarse = model.run(parameters, centres, 0.045, 12e-6, step=2e-9)
-    fine = model.run(parameters, centres, 0.045, 12e-6, step=1e-9)
-    finer = model.run(parameters, centres, 0.045, 12e-6, step=0.5e-9)
+    coarse = model.run(parameters, centres, threshold, stop, step=2e-9)
+    fine = model.run(parameters, centres, threshold, stop, step=1e-9)
+    finer = model.run(parameters, centres, threshold, stop, step=0.5e-9)
     assert len(coarse) >= 10
     assert len(coarse) == len(fine) == len(finer)
 

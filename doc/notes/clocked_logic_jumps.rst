@@ -19,10 +19,32 @@ spike and mem_rst together at 446.0 ns, on the rising edge, with 1801 accepted p
 1392 and 27 s of CPU against 22 s. The gear repeat at 2 ns gave the same edge with 2612 points
 in 47 s.
 
-The model's clocked runs now make their trapezoidal attempt at 0.5 ns (characterise.ATTEMPTS).
-model_agreement prints stray_events, the rises of spike or mem_rst that lie off a rising clock
-edge or lack their partner, and the own row model_agreement_stray_events holds it at zero. The
-comparator trip run of the characterisation fails on any such event.
+With the trapezoidal attempt at 0.5 ns (reltol 1e-3) for both clocked runs of the model, the
+three corners of model_agreement gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Result
+   * - tt
+     - the trip run's mem_rst rose at 537.15 ns, 1.65 ns after a falling edge, with the spike on
+       the next rising edge, and the bench stopped
+   * - slow_cold
+     - 13 spikes against the model's 14 (7.7 %), no stray event, 22627 points, 7.0 minutes
+   * - fast_hot
+     - 14 spikes against 14, two stray events
+
+The deck of the tt trip run was then run by hand with the logic's nets saved. A trapezoidal
+attempt at 0.5 ns and reltol 1e-4 gave spike and mem_rst together on the rising edge at
+565.8 ns, after cmp rose at 557.2 ns, with 4256 points in 63 s. At 0.25 ns and reltol 1e-3 it
+gave the same edges with 4702 points in 54 s.
+
+The model's clocked runs now make their trapezoidal attempt at 0.5 ns and reltol 1e-4
+(characterise.ATTEMPTS). model_agreement prints stray_events, the rises of spike or mem_rst
+that lie off a rising clock edge or lack their partner, and the own row
+model_agreement_stray_events holds it at zero. The comparator trip run of the characterisation
+fails on any such event.
 
 Note that the early_spikes figure of the pulse-train benches does not see this fault when vmem is
 near the threshold, and those benches still step at 1 ns. They were not changed here.
