@@ -106,13 +106,14 @@ def _decay(parameters, volts, span, step):
     return volts
 
 
-def run(parameters, pulse_times, threshold, stop, release=100e-9, step=2e-9,
+def run(parameters, pulse_times, threshold, stop, release=100e-9, step=2e-9, width=20e-9,
         clock_period=CLOCK_PERIOD, first_edge=FIRST_EDGE):
     """Spike times (the rising clock edges that raise spike) up to stop.
 
-    pulse_times are the charge centres of the input pulses, threshold is in volts above rest and
-    rst_n rises at release. The membrane is held at rest until the first rising edge after
-    release and for dead_time after every spike, and pulses meanwhile go to vrest.
+    pulse_times are the charge centres of the input pulses, of the given width, threshold is in
+    volts above rest and rst_n rises at release. The membrane is held at rest until the first
+    rising edge after release and for dead_time after every spike, and pulses meanwhile go to
+    vrest. A pulse that spans the end of a hold brings the share of its charge that comes after.
     """
     parameters = check(parameters)
     if not step > 0 or not stop > 0:
@@ -129,6 +130,7 @@ def run(parameters, pulse_times, threshold, stop, release=100e-9, step=2e-9,
     decision = False
 
     volts = 0.0
+    carried = 0.0
     now = 0.0
     spikes = []
     next_pulse = 0
@@ -142,12 +144,18 @@ def run(parameters, pulse_times, threshold, stop, release=100e-9, step=2e-9,
         while next_pulse < len(pulses) and pulses[next_pulse] <= edge:
             moment = pulses[next_pulse]
             if moment >= now:
-                volts = _advance(parameters, volts, now, moment, held_until, step)
+                volts = _advance(parameters, volts, now, moment, held_until, step, carried)
+                if now < held_until <= moment:
+                    carried = 0.0
                 now = moment
                 if now >= held_until:
                     volts += parameters.charge / parameters.capacitance
+                elif moment + width / 2 > held_until:
+                    carried += parameters.charge * (moment + width / 2 - held_until) / width
             next_pulse += 1
-        volts = _advance(parameters, volts, now, edge, held_until, step)
+        volts = _advance(parameters, volts, now, edge, held_until, step, carried)
+        if now < held_until <= edge:
+            carried = 0.0
         now = edge
 
         if half % 2:
@@ -161,6 +169,7 @@ def run(parameters, pulse_times, threshold, stop, release=100e-9, step=2e-9,
                 spikes.append(edge)
                 held_until = edge + parameters.dead_time
                 volts = 0.0
+                carried = 0.0
                 count = HOLD_CYCLES
             elif count:
                 count -= 1
@@ -170,11 +179,13 @@ def run(parameters, pulse_times, threshold, stop, release=100e-9, step=2e-9,
     return np.asarray(spikes)
 
 
-def _advance(parameters, volts, start, end, held_until, step):
-    """Membrane at end: at rest while held, and decaying once released."""
-    if end <= held_until:
+def _advance(parameters, volts, start, end, held_until, step, carried):
+    """Membrane at end: at rest while held, and from the release on decaying from the carried charge."""
+    if end < held_until:
         return 0.0
-    return _decay(parameters, 0.0 if start < held_until else volts, end - max(start, held_until), step)
+    if start < held_until:
+        volts = carried / parameters.capacitance
+    return _decay(parameters, volts, end - max(start, held_until), step)
 
 
 def rate(parameters, input_rate, threshold, window=40e-6, step=2e-9, settle=2e-6):

@@ -119,3 +119,14 @@ def test_scaled_conductance_raises_the_rate_threshold():
     parameters = neuron()
     assert model.rate(parameters, 10e6, 0.06, window=10e-6) > 0
     assert model.rate(model.scaled(parameters, 8), 10e6, 0.06, window=10e-6) == 0
+
+
+def test_a_pulse_across_the_end_of_the_hold_brings_its_late_share():
+    parameters = neuron(conductance=1e-15)
+    first = model.run(parameters, [1e-6], 0.0099, 3e-6)[0]
+    # the hold ends 160 ns after the spike, 5 ns after this pulse's centre, so a quarter of its
+    # 10 mV comes after the release
+    centre = first + 155e-9
+    assert len(model.run(parameters, [1e-6, centre], 0.0024, 3e-6)) == 2
+    assert len(model.run(parameters, [1e-6, centre], 0.0026, 3e-6)) == 1
+    assert len(model.run(parameters, [1e-6, centre], 0.0026, 3e-6, width=40e-9)) == 2
