@@ -12,5 +12,6 @@ model's characterisation drives mem_rst to ground through 1 ohm (stimulus.hold_r
 overdrives the logic's output inverter, as the control logic leaves mem_rst after release. The
 clocked runs need no hold, because their first rising edge after release lowers mem_rst.
 
-Note that tau_codes, tau_drift, leak_dc, static_power and the servo benches build their idle
-neuron with rst_n low as well. They were not changed here.
+Note that tau_codes and tau_drift (through lewleak.membrane), leak_dc, servo_loop,
+servo_startup, gate_kick and vg_sweep build their idle neuron with rst_n low as well. They were
+not changed here, and of them only leak_dc was run on this netlist.
