@@ -46,5 +46,8 @@ two records drifted apart against the input. In the model a
 trip point 1.5 mV higher cut the slow_cold count from 14 to 11.
 
 The threshold is now 23 mV, between the 21 mV that two pulses reach at 12 MHz at fast_hot and the
-25.6 mV of three at slow_cold. In the model at every corner a trip point moved 1.5 mV either way
-leaves the count of 14 unchanged.
+25.6 mV of three at slow_cold. In the model, with each corner's printed figures and a constant
+conductance, a trip point moved 1.5 mV either way left the count of 14 unchanged at every corner.
+At 23 mV the transistor neuron gave 14, 13 and 14 spikes at tt, slow_cold and fast_hot against
+the model's 14 at each (0, 7.7 and 0 %). The slow_cold miss of the 3 % aim is described in the
+model's manual page, under agreement with the transistors.

@@ -1,0 +1,180 @@
+Behavioural model
+=================
+
+The behavioural model (lewleak/model.py) describes the neuron by its membrane equation and its
+control sequence. Between clock edges the membrane follows
+
+.. math::
+
+   C \frac{dv}{dt} = -G(v)\,(v - v_{rest}) + I_{offset} + q \sum_k \delta(t - t_k)
+
+where G(v) is the large-signal leak conductance over 0 to 100 mV above rest, I_offset the current
+into the membrane at rest with the input off, and t_k the middle of each 20 ns input pulse. The
+latch decides on every falling clock edge whether v - v_rest has reached the threshold plus the
+comparator's trip offset, and the control logic registers that decision on the next rising edge.
+A spike lasts one cycle, the membrane is held at rest for the dead time, and decisions are
+ignored until the hold-off count of the RTL has run out, so the shortest interval is ten cycles.
+While rst_n is low, and up to the first rising edge after its release, the membrane is held at
+rest, and input pulses that arrive while it is held are lost.
+
+Between events the leak is solved exactly over pieces of at most 2 ns with G held at its value at
+the start of each piece. Halving the piece leaves the spike count of the model_agreement train
+unchanged (tests/test_model.py).
+
+Parameters
+----------
+
+Every parameter comes from block simulations at the corner of the bench that uses it, made by
+lewleak/characterise.py through the neuron, so the extracted core is used where signoff has it.
+The benches run at code 3 with the threshold 23 mV above rest, between the levels that two and
+three pulses reach at every corner (design note "Model agreement near the trip point").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Figure
+     - Simulation
+   * - C
+     - cmem_pf
+     - admittance at vmem at 10 kHz, idle neuron
+   * - G(v)
+     - g_ns (at 50 mV)
+     - DC sweep of vmem from rest to rest + 100 mV in 2.5 mV steps
+   * - I_offset
+     - offset_na
+     - current into vmem at rest in the same sweep
+   * - q
+     - charge_fc
+     - four 20 ns pulses at 10 MHz into vmem held at half the threshold by a bench source
+   * - trip offset
+     - threshold_offset_mv
+     - first spike of the clocked neuron with vmem pulled through 20 kohm by a ramp of 20 mV/us
+       from 5 mV below the threshold to 5 mV above, read at the falling edge before the spike
+   * - dead time
+     - dead_ns
+     - width of the mem_rst pulse that follows that spike
+
+The idle neuron has its clock at rest and rst_n low, and the control logic holds mem_rst high
+in reset, so the DC and AC runs pull mem_rst to ground through 1 ohm, which overdrives the
+logic's output inverter (design note "Idle membrane held by the reset switch"). The trip offset is
+that of a rising membrane, the only direction in which the neuron fires, and it is taken at the
+bench's threshold.
+
+model_params prints the figures and writes them to model_params.json in its run folder. Its own
+rows hold the figures that the specification fixes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bounds
+   * - model_charge
+     - charge_fc
+     - 18 to 22 fC
+   * - model_capacitance
+     - cmem_pf
+     - 1.8 to 2.2 pF, at tt
+   * - model_conductance
+     - g_ns
+     - 637.5 to 862.5 nS
+   * - model_dead_time
+     - dead_ns
+     - 150 to 170 ns
+   * - model_threshold_offset
+     - threshold_offset_mv
+     - -5 to 5 mV
+
+The offset current has no row because the specification sets no bound on it.
+
+Agreement with the transistors
+------------------------------
+
+model_agreement characterises the blocks, then runs the clocked transistor neuron and the model
+on the same input: a seeded train of 20 ns pulses whose rate steps every microsecond to a value
+drawn between 5 and 12 MHz (stimulus.stepped_rate_starts, seed 2), 7 us long. Spikes within
+100 ns of the end are left out of both counts. The locked row model_agreement holds the count
+error to 10 % at every corner, and the aim is 3 %. stray_events counts rises of spike or mem_rst
+off a rising clock edge (design note "Logic state jumps in clocked runs"), and accepted_points
+bounds the transistor run.
+
+The table gives the runs of ``signoff sim signoff/lewleak.toml model_agreement --corner
+tt,slow_cold,fast_hot -j 3`` on the extracted core, with the model as committed. Wall time is
+that of each corner's whole bench, characterisation included, with the three corners and other
+simulations sharing the machine. The parameters are those of the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spikes
+     - Model spikes
+     - count_error_pct
+     - Accepted points
+     - Wall time
+     - C (pF)
+     - G at 50 mV (nS)
+     - q (fC)
+     - I_offset (nA)
+     - Trip offset (mV)
+     - Dead time (ns)
+   * - tt
+     - 14
+     - 14
+     - 0
+     - 35315
+     - 533 s
+     - 2.024
+     - 752.4
+     - 19.88
+     - 0.285
+     - 0.80
+     - 160.0
+   * - slow_cold
+     - 13
+     - 14
+     - 7.7
+     - 33692
+     - 574 s
+     - 2.188
+     - 689.4
+     - 19.82
+     - 0.055
+     - 0.43
+     - 160.0
+   * - fast_hot
+     - 14
+     - 14
+     - 0
+     - 35958
+     - 527 s
+     - 1.860
+     - 833.7
+     - 19.96
+     - 3.082
+     - 0.78
+     - 160.0
+
+No run had a stray event or a repeated attempt. The row is met at every corner, and the 3 % aim
+is missed at slow_cold by one spike.
+
+The first two spikes at tt and the first at fast_hot fall in the same clock cycle in both
+records. At slow_cold the first spike comes one cycle late: vmem stood 3.7 mV above the trip
+point at the falling edge 4 ns after the third pulse ended, and the comparator decided no. The
+comparator follows a 10 mV step more slowly at slow_cold than the trip ramp of 20 mV/us can show. Later spikes drift apart by a few
+cycles, because a spike one cycle earlier or later moves the end of the hold against the next
+pulse. Two effects that the model leaves out were seen in the waveforms. A pulse that arrives
+while the reset switch is closed lifts vmem by up to 5 mV across the switch at fast_hot, and
+part of that is left when the switch opens. The clock couples about 1 mV into vmem with the
+opposite sign on each half cycle. Either can move a decision near the trip point by a cycle.
+
+Records from the model
+----------------------
+
+``make curves`` runs model_params at tt and draws the firing rate against the input rate at codes
+1, 2, 4 and 8 (doc/plots/model_rate.png) and the interval against the threshold at code 2 and
+10 MHz (doc/plots/model_threshold.png) from its parameter file. Both are generated files, and
+each plot's title names the run. Other codes scale the code-3 conductance by n / 3, and the trip
+offset measured at 23 mV is applied at every threshold. Input trains are regular, so intervals
+move in whole pulses.
