@@ -32,13 +32,9 @@ ATTEMPTS = ((0.5e-9, "method=trap reltol=1e-4"), spice.CLOCKED_ATTEMPTS[1])
 FIRST_EDGE = stimulus.CLOCK_DELAY + stimulus.EDGE / 2
 
 
-def released_neuron(units):
-    return stimulus.idle_neuron(units) + "\n" + stimulus.hold_released()
-
-
 def capacitance(units, frequency=1e4):
     """Membrane capacitance from the imaginary part of the admittance at vmem."""
-    body = released_neuron(units) + """
+    body = stimulus.idle_neuron(units) + """
 iprobe 0 xneuron.vmem dc 0 ac 1
 .control
 set wr_singlescale
@@ -59,7 +55,7 @@ wrdata model_cmem.dat yi
 
 def leak(units):
     """Conductance table over 0 to SPAN above rest, and the current into vmem at rest."""
-    body = released_neuron(units) + "\nvforce xneuron.vmem 0 dc %g" % stimulus.V_REST + """
+    body = stimulus.idle_neuron(units) + "\nvforce xneuron.vmem 0 dc %g" % stimulus.V_REST + """
 .control
 set wr_singlescale
 set wr_vecnames
@@ -90,8 +86,8 @@ def charge(units, above_rest, pulses=4, period=100e-9, delay=200e-9):
         stimulus.reset(release=None),
         stimulus.pulses(rate=1 / period, delay=delay),
         stimulus.spike_load(),
+        stimulus.reset_switch_open(),
         stimulus.neuron(),
-        stimulus.hold_released(),
         "vforce force_s 0 dc %g" % (stimulus.V_REST + above_rest),
         "rforce force_s xneuron.vmem 1",
     ]) + """

@@ -110,6 +110,11 @@ def neuron(name="xneuron"):
     return "%s vdd vss iref vrest vtop vth clk in code0 code1 code2 rst_n spike lewleak_neuron" % name
 
 
+def reset_switch_open():
+    """The reset switch's gate held low from the bench, off mem_rst (see spice.neuron_netlist)."""
+    return "vreset_gate_src reset_gate_s 0 0\nrreset_gate reset_gate_s xneuron.%s 1k" % RESET_GATE
+
+
 def idle_neuron(units, ramp=None, segments=1):
     """The neuron held in reset with no input and the clock stopped, code n = units.
 
@@ -122,7 +127,7 @@ def idle_neuron(units, ramp=None, segments=1):
         code(units),
         clock(running=False),
         reset(release=None),
-        "vreset_gate_src reset_gate_s 0 0\nrreset_gate reset_gate_s xneuron.%s 1k" % RESET_GATE,
+        reset_switch_open(),
         pulses(rate=None),
         spike_load(),
         neuron(),
@@ -141,15 +146,6 @@ def running_neuron(units, rate, above_rest=0.1, release=100e-9, input_delay=200e
         spike_load(),
         neuron(),
     ])
-
-
-def hold_released():
-    """mem_rst pulled to ground through 1 ohm, as the control logic leaves it after release.
-
-    With rst_n low the logic closes the reset switch, and a stopped clock never releases it, so
-    a bench of the idle membrane overdrives the logic's output inverter.
-    """
-    return "vrelease_src release_s 0 0\nrrelease release_s xneuron.mem_rst 1"
 
 
 def stepped_rate_starts(seed, start, stop, low=5e6, high=12e6, dwell=1e-6):

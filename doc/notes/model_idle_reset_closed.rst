@@ -7,11 +7,8 @@ so the reset switch was closed and the sweep read the switch. leak_dc at tt, run
 netlist, printed a code-1 conductance of 214.8 uS in place of about 250 nS, and its spread row
 still passed because the spread is taken against the conductance that it measures.
 
-A stopped clock never releases the logic, so every DC and AC bench of the idle membrane in the
-model's characterisation drives mem_rst to ground through 1 ohm (stimulus.hold_released). This
-overdrives the logic's output inverter, as the control logic leaves mem_rst after release. The
-clocked runs need no hold, because their first rising edge after release lowers mem_rst.
-
-Note that tau_codes and tau_drift (through lewleak.membrane), leak_dc, servo_loop,
-servo_startup, gate_kick and vg_sweep build their idle neuron with rst_n low as well. They were
-not changed here, and of them only leak_dc was run on this netlist.
+The model's characterisation first pulled mem_rst to ground through 1 ohm, over the logic's
+output inverter. It now uses the idle neuron of stimulus.idle_neuron, whose reset switch gate is
+taken off mem_rst and held low from the bench, and the charge run adds the same hold
+(stimulus.reset_switch_open). The clocked runs need no hold, because their first rising edge
+after release lowers mem_rst.
