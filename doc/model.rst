@@ -56,8 +56,8 @@ three pulses reach at every corner (design note "Model agreement near the trip p
      - width of the mem_rst pulse that follows that spike
 
 The idle neuron has its clock at rest and rst_n low, and the control logic holds mem_rst high
-in reset, so the DC and AC runs pull mem_rst to ground through 1 ohm, which overdrives the
-logic's output inverter (design note "Idle membrane held by the reset switch"). The trip offset is
+in reset, so the DC, AC and charge runs hold the reset switch open by its own gate from the
+bench (design note "Idle membrane held by the reset switch"). The trip offset is
 that of a rising membrane, the only direction in which the neuron fires, and it is taken at the
 bench's threshold.
 
