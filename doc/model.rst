@@ -124,7 +124,7 @@ simulations sharing the machine. The parameters are those of the same runs.
      - 14
      - 0
      - 35315
-     - 533 s
+     - 547 s
      - 2.024
      - 752.4
      - 19.88
@@ -136,7 +136,7 @@ simulations sharing the machine. The parameters are those of the same runs.
      - 14
      - 7.7
      - 33692
-     - 574 s
+     - 593 s
      - 2.188
      - 689.4
      - 19.82
@@ -148,7 +148,7 @@ simulations sharing the machine. The parameters are those of the same runs.
      - 14
      - 0
      - 35958
-     - 527 s
+     - 542 s
      - 1.860
      - 833.7
      - 19.96
