@@ -9,7 +9,7 @@ NEURON_RUN := build/signoff/lewleak.sim.pulse_train/spec/pulse_train/tt
 # benches are started by signoff as python3, so the project's environment comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv ctrl neuron test check crossings clean layout rules layout-plot datasheet logic flow
+.PHONY: all venv ctrl neuron test check crossings clean layout rules layout-plot datasheet logic flow curves
 
 all: neuron
 
@@ -80,6 +80,13 @@ RUN ?= build/signoff/lewleak
 
 datasheet: $(VENV)/ready
 	$(PYTHON) -m lewleak.datasheet $(RUN) $(if $(RUN_LABEL),--label "$(RUN_LABEL)")
+
+# the model's records too long for CI, from the parameters of the model_params run at typical
+PARAMS_RUN := build/signoff/lewleak.sim.model_params/spec/model_params/tt
+
+curves: ctrl layout venv
+	$(SIGNOFF) sim signoff/lewleak.toml model_params --corner tt
+	$(PYTHON) -m lewleak.curves $(PARAMS_RUN)/model_params.json doc/plots
 
 clean:
 	rm -rf build

@@ -1,5 +1,7 @@
 """Waveform measurements of the Lewleak benches."""
 
+import math
+
 import numpy as np
 from scipy.optimize import curve_fit
 
@@ -299,3 +301,64 @@ def energy_per_spike(supply_energy, static_power, window, spikes):
     if not dynamic > 0:
         raise ValueError("the window draws no more than the static power")
     return dynamic / spikes
+
+
+def leak_table(volts, amps, v_rest):
+    """Large-signal conductance over a sweep from rest up, and the current out of the node at rest.
+
+    Returns (volts above rest, conductance, current at rest). The conductance at rest itself is
+    taken as that of the first point above it.
+    """
+    v, i = _arrays(volts, amps, minimum=3)
+    above = v - v_rest
+    if np.any(np.diff(above) <= 0):
+        raise ValueError("sweep must rise")
+    if above[0] > 1e-4 or above[0] < -1e-3:
+        raise ValueError("sweep does not start at rest")
+    i_rest = float(np.interp(0.0, above, i))
+    keep = above > 1e-4
+    if keep.sum() < 2:
+        raise ValueError("fewer than two points above rest")
+    g = (i[keep] - i_rest) / above[keep]
+    if np.any(g <= 0):
+        raise ValueError("conductance above rest is not positive")
+    return np.concatenate(([0.0], above[keep])), np.concatenate(([g[0]], g)), i_rest
+
+
+def pulse_charge(time, current, starts, stops, quiet_start, quiet_stop):
+    """Mean charge of the pulses in windows [starts[k], stops[k]], above the quiet level.
+
+    The level is the mean current over [quiet_start, quiet_stop], before the first pulse.
+    """
+    if not quiet_stop > quiet_start:
+        raise ValueError("quiet window must end after it starts")
+    level = window_charge(time, current, [quiet_start], [quiet_stop]) / (quiet_stop - quiet_start)
+    spans = np.asarray(stops, dtype=float) - np.asarray(starts, dtype=float)
+    total = window_charge(time, current, starts, stops) - level * spans.sum()
+    return total / len(spans)
+
+
+def decision_edge(spike, first_edge, period):
+    """Falling clock edge whose latch decision the rising edge before spike registered."""
+    k = math.floor((spike - first_edge) / period)
+    if not math.isfinite(spike) or k < 1:
+        raise ValueError("spike at %g s comes before the first rising edge" % spike)
+    return first_edge + k * period - period / 2
+
+
+def stray_events(time, mem_rst, spike, level, first_edge, period, window=2e-9):
+    """Rises of spike or mem_rst that break the control logic's sequence.
+
+    After release, spike and mem_rst rise together within window after a rising clock edge, and
+    at no other time. Counts each rise of either that has no partner or lies off an edge.
+    """
+    resets = crossings(time, mem_rst, level)
+    spikes = crossings(time, spike, level)
+    stray = 0
+    for own, other in ((resets, spikes), (spikes, resets)):
+        for rise in own:
+            paired = other.size and np.min(np.abs(other - rise)) <= window
+            on_edge = (rise - first_edge) % period <= window
+            if not (paired and on_edge):
+                stray += 1
+    return stray
