@@ -6,7 +6,7 @@ is what the model is fitted to.
 
 import numpy as np
 
-from lewleak import measure, model, spice, stimulus
+from lewleak import measure, membrane, model, spice, stimulus
 
 # the code and threshold of the model benches, off the pulse train's code 2 and 100 mV. Two
 # pulses at 12 MHz lift vmem at most 21 mV (fast_hot) and three at 5 MHz at least 25.6 mV
@@ -30,27 +30,6 @@ RELEASE = 100e-9
 # flip-flops changed state with the clock low (design note "Logic state jumps in clocked runs").
 ATTEMPTS = ((0.5e-9, "method=trap reltol=1e-4"), spice.CLOCKED_ATTEMPTS[1])
 FIRST_EDGE = stimulus.CLOCK_DELAY + stimulus.EDGE / 2
-
-
-def capacitance(units, frequency=1e4):
-    """Membrane capacitance from the imaginary part of the admittance at vmem."""
-    body = stimulus.idle_neuron(units) + """
-iprobe 0 xneuron.vmem dc 0 ac 1
-.control
-set wr_singlescale
-set wr_vecnames
-ac lin 1 %g %g
-let y = 1 / v(xneuron.vmem)
-let yi = imag(y)
-wrdata model_cmem.dat yi
-.endc
-""" % (frequency, frequency)
-    spice.run("model_cmem", body)
-    table = spice.read_table(spice.corner()["dir"] / "model_cmem.dat")
-    farads = float(table["yi"][0]) / (2 * np.pi * frequency)
-    if not farads > 0:
-        raise ValueError("membrane admittance is not capacitive")
-    return farads
 
 
 def leak(units):
@@ -163,7 +142,7 @@ wrdata model_trip.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) v(vth) v(vrest
 
 def parameters(units, threshold):
     """Every parameter of the model at code n = units; returns (parameters, clocked run)."""
-    farads = capacitance(units)
+    farads = membrane.capacitance(units, "model_cmem")
     above, conductance, offset = leak(units)
     coulombs = charge(units, threshold / 2)
     trip, dead, run = comparator_and_reset(units, threshold)

@@ -1,5 +1,7 @@
 """Membrane decay of the idle neuron, shared by the time-constant benches."""
 
+import numpy as np
+
 from lewleak import measure, spice, stimulus
 
 STEP = 0.1
@@ -29,3 +31,25 @@ wrdata %s.dat v(xneuron.vmem)
     window = time >= 0.02 * tau
     fitted, v_inf, _ = measure.fit_decay(time[window], vmem[window])
     return fitted, v_inf
+
+
+def capacitance(units, name, frequency=1e4):
+    """Membrane capacitance of the idle neuron from the imaginary part of its admittance at vmem."""
+    body = stimulus.idle_neuron(units) + """
+iprobe 0 xneuron.vmem dc 0 ac 1
+.control
+set wr_singlescale
+set wr_vecnames
+save xneuron.vmem
+ac lin 1 %g %g
+let y = 1 / v(xneuron.vmem)
+let yi = imag(y)
+wrdata %s.dat yi
+.endc
+""" % (frequency, frequency, name)
+    spice.run(name, body)
+    table = spice.read_table(spice.corner()["dir"] / (name + ".dat"))
+    farads = float(table["yi"][0]) / (2 * np.pi * frequency)
+    if not farads > 0:
+        raise ValueError("membrane admittance is not capacitive")
+    return farads
