@@ -245,8 +245,9 @@ Each plot's title names its bench, its view and the run that made it. The plots 
 
 .. figure:: plots/model_rate.png
 
-   Firing rate against input rate at codes 1, 2, 4 and 8, from the behavioural model
-   (``make curves``).
+   Firing rate against input rate at codes 1, 2, 4 and 8, from the behavioural model with the
+   parameters of the model_params run at tt of the make check of ab94376 in a clean clone
+   (``python3 -m lewleak.curves`` on that run's model_params.json, as ``make curves`` does).
 
 Crossings
 ---------
