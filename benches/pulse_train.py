@@ -43,6 +43,12 @@ wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) vdd#branch
     time = table["time"]
     in_reset = time < RELEASE
     reset_rise = (table["v(xneuron.vmem)"][in_reset] - stimulus.V_REST).max()
+    # a rise of spike or mem_rst off a rising clock edge is a state jump of the logic's
+    # flip-flops in a long step, not a decision (design note "Logic state jumps in clocked runs")
+    released = time >= RELEASE
+    stray = measure.stray_events(time[released], table["v(xneuron.mem_rst)"][released],
+                                 table["v(spike)"][released], vdd / 2,
+                                 stimulus.CLOCK_DELAY + stimulus.EDGE / 2, stimulus.CLOCK_PERIOD)
     energy = measure.window_charge(time, -table["vdd#branch"], [RELEASE], [time[-1]]) * vdd
     spikes = measure.crossings(time, table["v(spike)"], vdd / 2)
     resets = measure.pulse_widths(time, table["v(xneuron.mem_rst)"], vdd / 2)
@@ -71,6 +77,7 @@ wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) vdd#branch
         step_limit_ns=run.step_limit * 1e9,
         spike_width_ns=widths.max() * 1e9,
         reset_rise_mv=reset_rise * 1e3,
+        stray_events=stray,
         supply_energy_nj=energy * 1e9,
         window_us=(time[-1] - RELEASE) * 1e6,
         accepted_points=run.accepted_points,

@@ -199,6 +199,11 @@ clear of the comparator's offset (see Mismatch).
 
 .. include:: characteristics.rst
 
+The pulse-train figures at slow_cold come from a waveform in which the logic's flip-flops raised
+two spikes 3.3 ns after a falling clock edge, across a long trapezoidal simulation step, instead
+of on the next rising edge. They move the mean interval by under 0.5 % (design note "Logic state
+jumps in clocked runs").
+
 Noise
 -----
 

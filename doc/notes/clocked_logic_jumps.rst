@@ -48,3 +48,34 @@ fails on any such event.
 
 Note that the early_spikes figure of the pulse-train benches does not see this fault when vmem is
 near the threshold, and those benches still step at 1 ns. They were not changed here.
+
+The pulse train now prints the same stray_events figure, held by the stretch row
+pulse_train_stray_events, which is printed and gates nothing. Three settings were tried at
+slow_cold, the corner at which the comparator decides slowest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trapezoidal attempt
+     - Run
+     - stray_events
+     - Accepted points
+   * - 1 ns, reltol 1e-3 (as committed)
+     - the clean-clone ``make check`` of ab94376 (figure computed afterwards from its train.dat)
+     - 4, two spikes 3.3 ns after a falling edge with mem_rst on the next rising edge
+     - 30457
+   * - 1 ns, reltol 1e-4
+     - ``signoff sim signoff/lewleak.toml pulse_train --corner slow_cold``
+     - 0
+     - 50272, over the 50000 of the row pulse_train_points
+   * - 0.5 ns, reltol 1e-4 (the model's setting)
+     - not run, because model_agreement's 7 us took 33692 to 35958 points at this setting, so the
+       12.4 us train would take about 60000
+     -
+     -
+
+tt and fast_hot had no stray event at 1 ns and reltol 1e-3. The two early spikes at slow_cold
+move the mean interval by under 0.5 %, and no missed reset or early spike was counted, so the rows
+of the pulse train are met, but its slow_cold waveform keeps the two jumps. The pulse train keeps
+the committed setting until a step control is found that removes the jumps within the row's
+point budget.
