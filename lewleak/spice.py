@@ -119,8 +119,9 @@ def run_clocked(name, body, stop, timeout=2700, attempts=CLOCKED_ATTEMPTS):
 
     The first attempt is trapezoidal at reltol 1e-3. A step across the latch's firing decision
     can still be accepted on a state from which every further step is rejected, and ngspice stops
-    with a timestep failure; such a run is repeated once with gear and Newton converged tighter. signoff takes any printed error as a failed
-    run, so a retry is logged in retries.log in the run folder. Returns the log and step limit of
+    with a timestep failure. Such a run is repeated once with gear and Newton converged tighter.
+    signoff takes any printed error as a failed run, so a retry is logged in retries.log in the
+    run folder. Returns the log and step limit of
     the run that went through, and the time points accepted by every attempt, so that a retry
     shows in the count. attempts replaces the step control of each attempt.
     """
