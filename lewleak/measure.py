@@ -316,13 +316,13 @@ def leak_table(volts, amps, v_rest):
     if above[0] > 1e-4 or above[0] < -1e-3:
         raise ValueError("sweep does not start at rest")
     i_rest = float(np.interp(0.0, above, i))
-    keep = above > 1e-4
-    if keep.sum() < 2:
+    span = above[above > 1e-4]
+    if span.size < 2:
         raise ValueError("fewer than two points above rest")
-    g = (i[keep] - i_rest) / above[keep]
+    above, g = conductance_curve(v, i, v_rest, i_rest, low=span[0], high=span[-1])
     if np.any(g <= 0):
         raise ValueError("conductance above rest is not positive")
-    return np.concatenate(([0.0], above[keep])), np.concatenate(([g[0]], g)), i_rest
+    return np.concatenate(([0.0], above)), np.concatenate(([g[0]], g)), i_rest
 
 
 def pulse_charge(time, current, starts, stops, quiet_start, quiet_stop):
