@@ -39,7 +39,7 @@ wrdata agreement.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst)
     measured = measure.crossings(table["time"], table["v(spike)"], level)
     measured = measured[measured < STOP - TAIL]
     stray = measure.stray_events(table["time"], table["v(xneuron.mem_rst)"], table["v(spike)"], level,
-                                 characterise.FIRST_EDGE, stimulus.CLOCK_PERIOD)
+                                 stimulus.FIRST_EDGE, stimulus.CLOCK_PERIOD)
 
     # model
     modelled = model.run(found, stimulus.charge_centres(starts), threshold, STOP - TAIL,

@@ -48,7 +48,7 @@ wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) vdd#branch
     released = time >= RELEASE
     stray = measure.stray_events(time[released], table["v(xneuron.mem_rst)"][released],
                                  table["v(spike)"][released], vdd / 2,
-                                 stimulus.CLOCK_DELAY + stimulus.EDGE / 2, stimulus.CLOCK_PERIOD)
+                                 stimulus.FIRST_EDGE, stimulus.CLOCK_PERIOD)
     energy = measure.window_charge(time, -table["vdd#branch"], [RELEASE], [time[-1]]) * vdd
     spikes = measure.crossings(time, table["v(spike)"], vdd / 2)
     resets = measure.pulse_widths(time, table["v(xneuron.mem_rst)"], vdd / 2)

@@ -29,7 +29,6 @@ RELEASE = 100e-9
 # decision, 2 to 3 ns after the falling clock edge, fell inside one step in which the logic's
 # flip-flops changed state with the clock low (design note "Logic state jumps in clocked runs").
 ATTEMPTS = ((0.5e-9, "method=trap reltol=1e-4"), spice.CLOCKED_ATTEMPTS[1])
-FIRST_EDGE = stimulus.CLOCK_DELAY + stimulus.EDGE / 2
 
 
 def leak(units):
@@ -126,10 +125,10 @@ wrdata model_trip.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) v(vth) v(vrest
     spikes = measure.crossings(time, table["v(spike)"], vdd / 2)
     if spikes.size == 0:
         raise ValueError("no spike on the ramp through the threshold")
-    if measure.stray_events(time, table["v(xneuron.mem_rst)"], table["v(spike)"], vdd / 2, FIRST_EDGE,
+    if measure.stray_events(time, table["v(xneuron.mem_rst)"], table["v(spike)"], vdd / 2, stimulus.FIRST_EDGE,
                             stimulus.CLOCK_PERIOD):
         raise ValueError("spike or mem_rst rose out of the logic's sequence in the trip run")
-    decided = measure.decision_edge(spikes[0], FIRST_EDGE, stimulus.CLOCK_PERIOD)
+    decided = measure.decision_edge(spikes[0], stimulus.FIRST_EDGE, stimulus.CLOCK_PERIOD)
     if decided < RAMP_START:
         raise ValueError("spike before the ramp began")
     above = np.interp(decided, time, table["v(xneuron.vmem)"] - table["v(vrest)"])

@@ -78,6 +78,8 @@ def ramp_train(name, node, delay, high, period, steps):
 
 
 CLOCK_DELAY = 5e-9
+# middle of the first rising clock edge
+FIRST_EDGE = CLOCK_DELAY + EDGE / 2
 
 
 def clock(running=True, delay=CLOCK_DELAY):

@@ -130,3 +130,8 @@ def test_a_pulse_across_the_end_of_the_hold_brings_its_late_share():
     assert len(model.run(parameters, [1e-6, centre], 0.0024, 3e-6)) == 2
     assert len(model.run(parameters, [1e-6, centre], 0.0026, 3e-6)) == 1
     assert len(model.run(parameters, [1e-6, centre], 0.0026, 3e-6, width=40e-9)) == 2
+
+
+def test_model_clock_matches_the_bench_clock():
+    assert model.FIRST_EDGE == pytest.approx(stimulus.FIRST_EDGE)
+    assert model.CLOCK_PERIOD == pytest.approx(stimulus.CLOCK_PERIOD)
