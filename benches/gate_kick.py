@@ -29,7 +29,7 @@ tran 1n %g 0 2n
 wrdata %s.dat v(xneuron.vmem) v(xneuron.xcore.vg)
 .endc
 """ % (high, START, high, START + EDGE, low, STOP, name)
-    spice.run(name, body)
+    spice.run(name, body, reset_open=True)
     table = spice.read_table(spice.corner()["dir"] / (name + ".dat"))
     time, vmem, gate = table["time"], table["v(xneuron.vmem)"], table["v(xneuron.xcore.vg)"]
     before = gate[time <= START]

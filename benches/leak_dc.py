@@ -22,7 +22,7 @@ let ileak = -vforce#branch
 wrdata leak%d.dat ileak v(vrest)
 .endc
 """ % units
-    spice.run("leak%d" % units, body)
+    spice.run("leak%d" % units, body, reset_open=True)
     table = spice.read_table(spice.corner()["dir"] / ("leak%d.dat" % units))
     forced = table["v-sweep"]
     current = table["ileak"]

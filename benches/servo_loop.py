@@ -105,7 +105,7 @@ let qi = imag(vprobe#branch)
 wrdata loop%s.dat ar ai br bi qr qi
 .endc
 """ % (GATE, DRIVER, DRIVER, DRIVER, GATE, GATE, tag)
-    spice.run("loop" + tag, body, cells=cells)
+    spice.run("loop" + tag, body, cells=cells, reset_open=True)
     return spice.read_table(spice.corner()["dir"] / ("loop%s.dat" % tag))
 
 
@@ -134,7 +134,7 @@ let gmid = gm / ids
 wrdata pair.dat gmid
 .endc
 """ % (gm, ids)
-    spice.run("pair", body)
+    spice.run("pair", body, reset_open=True)
     return float(spice.read_table(spice.corner()["dir"] / "pair.dat")["gmid"][0])
 
 

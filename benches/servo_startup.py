@@ -24,7 +24,7 @@ let error = v(xneuron.xcore.m) - v(xneuron.xcore.mid)
 wrdata startup.dat error v(xneuron.xcore.vg)
 .endc
 """ % STOP
-    spice.run("startup", body)
+    spice.run("startup", body, reset_open=True)
     table = spice.read_table(spice.corner()["dir"] / "startup.dat")
     time, error = table["time"], table["error"]
     settle = measure.settle_time(time, error, error[-1], BAND)

@@ -43,7 +43,7 @@ let vgoff = v(xneuron.xcore.vg)
 wrdata lock4.dat idiv vdiv vgoff
 .endc
 """ % (stimulus.V_REST + 0.05)
-    spice.run("lock", body)
+    spice.run("lock", body, reset_open=True)
     point = {}
     for k in (1, 2, 3, 4):
         table = spice.read_table(spice.corner()["dir"] / ("lock%d.dat" % k))

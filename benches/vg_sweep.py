@@ -13,7 +13,7 @@ op
 echo "vg = $&v(xneuron.xcore.vg)"
 .endc
 """
-    return spice.value(spice.run(name, body, temp=temp), "vg")
+    return spice.value(spice.run(name, body, temp=temp, reset_open=True), "vg")
 
 
 def main():

@@ -46,7 +46,7 @@ let ileak = -vforce#branch
 wrdata model_leak.dat ileak v(vrest)
 .endc
 """ % SPAN
-    spice.run("model_leak", body)
+    spice.run("model_leak", body, reset_open=True)
     table = spice.read_table(spice.corner()["dir"] / "model_leak.dat")
     above, conductance, i_rest = measure.leak_table(table["v-sweep"], table["ileak"], table["v(vrest)"][0])
     if above[-1] < SPAN - 1e-4:
@@ -64,7 +64,6 @@ def charge(units, above_rest, pulses=4, period=100e-9, delay=200e-9):
         stimulus.reset(release=None),
         stimulus.pulses(rate=1 / period, delay=delay),
         stimulus.spike_load(),
-        stimulus.reset_switch_open(),
         stimulus.neuron(),
         "vforce force_s 0 dc %g" % (stimulus.V_REST + above_rest),
         "rforce force_s xneuron.vmem 1",
@@ -78,7 +77,7 @@ let iin = vforce#branch
 wrdata model_charge.dat iin
 .endc
 """ % (delay + pulses * period)
-    spice.run("model_charge", body)
+    spice.run("model_charge", body, reset_open=True)
     table = spice.read_table(spice.corner()["dir"] / "model_charge.dat")
     # the source sinks what the input stage drives into vmem, so its branch current rises by it
     starts = delay - 10e-9 + period * np.arange(pulses)

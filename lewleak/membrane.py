@@ -25,7 +25,7 @@ tran %g %g 0 %g
 wrdata %s.dat v(xneuron.vmem)
 .endc
 """ % (stimulus.V_REST + STEP, tau / 400, 5 * tau, tau / 100, name)
-    spice.run(name, body, temp=temp)
+    spice.run(name, body, temp=temp, reset_open=True)
     table = spice.read_table(spice.corner()["dir"] / (name + ".dat"))
     time, vmem = table["time"], table["v(xneuron.vmem)"]
     window = time >= 0.02 * tau
@@ -47,7 +47,7 @@ let yi = imag(y)
 wrdata %s.dat yi
 .endc
 """ % (frequency, frequency, name)
-    spice.run(name, body)
+    spice.run(name, body, reset_open=True)
     table = spice.read_table(spice.corner()["dir"] / (name + ".dat"))
     farads = float(table["yi"][0]) / (2 * np.pi * frequency)
     if not farads > 0:

@@ -44,24 +44,25 @@ def _spiceinit(header_text, directory):
 
 NEURON = Path(__file__).resolve().parents[1] / "circuits" / "lewleak_neuron.sp"
 
-# a deck that drives the reset switch's gate itself gets a copy of the neuron with that gate
-# taken off mem_rst (stimulus.idle_neuron)
-RESET_GATE = "xneuron." + stimulus.RESET_GATE
 
-
-def neuron_netlist(reset_driven):
+def neuron_netlist(reset_open):
+    """The neuron's text; reset_open takes the reset switch's gate off mem_rst onto its own node."""
     text = NEURON.read_text()
-    if reset_driven:
+    if reset_open:
         text = netlist.split_node(text, "lewleak_neuron", "xreset", "mem_rst", stimulus.RESET_GATE)
     return text
 
 
-def run(name, body, temp=None, cells=None, top=True, timeout=1800):
+def run(name, body, temp=None, cells=None, top=True, reset_open=False, timeout=1800):
     """Write and run deck NAME.sp; body holds the circuit and a .control block.
 
     temp replaces the corner's temperature; cells replaces the text of the
-    cell netlist (an edited copy); top includes the neuron. Returns the log.
+    cell netlist (an edited copy); top includes the neuron. reset_open holds the reset switch
+    open from the bench, as the idle benches need while the logic holds mem_rst high. Returns
+    the log.
     """
+    if reset_open and not top:
+        raise ValueError("the reset switch is held open only in the neuron")
     settings = corner()
     directory = settings["dir"]
     header = settings["header"].read_text()
@@ -72,8 +73,10 @@ def run(name, body, temp=None, cells=None, top=True, timeout=1800):
     includes = ".include %s" % cell_netlist
     if top:
         neuron = directory / (name + ".neuron.sp")
-        neuron.write_text(neuron_netlist(RESET_GATE in body))
+        neuron.write_text(neuron_netlist(reset_open))
         includes += "\n.include %s" % neuron
+        if reset_open:
+            includes += "\n" + stimulus.reset_switch_open()
     if temp is not None:
         header, count = re.subn(r"^\.temp\s+\S+", ".temp %g" % temp, header, flags=re.M)
         if count != 1:

@@ -113,15 +113,15 @@ def neuron(name="xneuron"):
 
 
 def reset_switch_open():
-    """The reset switch's gate held low from the bench, off mem_rst (see spice.neuron_netlist)."""
+    """The reset switch's gate held low from the bench, off mem_rst (spice.run's reset_open)."""
     return "vreset_gate_src reset_gate_s 0 0\nrreset_gate reset_gate_s xneuron.%s 1k" % RESET_GATE
 
 
 def idle_neuron(units, ramp=None, segments=1):
     """The neuron held in reset with no input and the clock stopped, code n = units.
 
-    In reset the logic holds mem_rst high, which would short the membrane to rest, so the bench
-    holds the reset switch open on its own gate instead.
+    In reset the logic holds mem_rst high, which would short the membrane to rest, so a bench of
+    the idle neuron runs with spice.run's reset_open, which holds the switch open on its own gate.
     """
     return "\n".join([
         supplies(ramp, segments),
@@ -129,7 +129,6 @@ def idle_neuron(units, ramp=None, segments=1):
         code(units),
         clock(running=False),
         reset(release=None),
-        reset_switch_open(),
         pulses(rate=None),
         spike_load(),
         neuron(),

@@ -88,11 +88,44 @@ def test_the_last_limit_is_not_retried(run_folder, monkeypatch):
     assert len(decks) == len(spice.CLOCKED_ATTEMPTS)
 
 
-def test_idle_neuron_takes_reset_gate_off_mem_rst():
-    assert spice.RESET_GATE in stimulus.idle_neuron(1)
-    assert spice.RESET_GATE not in stimulus.running_neuron(2, 10e6)
-    lines = {line.split()[0]: line.split() for line in spice.neuron_netlist(True).splitlines()
-             if line.startswith("x")}
+def fake_ngspice(monkeypatch, folder):
+    (folder / "header.spice").write_text(".lib /kit/models/cornerMOSlv.lib mos_tt\n.temp 27\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    done = type("Done", (), {"returncode": 0, "stdout": "", "stderr": ""})
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: done)
+
+
+def instances(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
+
+
+def test_reset_open_takes_the_switch_gate_off_mem_rst(run_folder, monkeypatch):
+    fake_ngspice(monkeypatch, run_folder)
+    spice.run("idle", "* idle body", reset_open=True)
+    lines = instances((run_folder / "idle.neuron.sp").read_text())
     assert "mem_rst" not in lines["xreset"] and stimulus.RESET_GATE in lines["xreset"]
     assert "mem_rst" in lines["xctrl"]
-    assert spice.neuron_netlist(False) == spice.NEURON.read_text()
+    assert stimulus.reset_switch_open() in (run_folder / "idle.sp").read_text()
+
+
+def test_the_switch_stays_on_mem_rst_by_default(run_folder, monkeypatch):
+    fake_ngspice(monkeypatch, run_folder)
+    # a body that names the gate node does not change the neuron
+    spice.run("running", "* " + stimulus.reset_switch_open())
+    assert (run_folder / "running.neuron.sp").read_text() == spice.NEURON.read_text()
+    assert stimulus.RESET_GATE not in instances(spice.neuron_netlist(False))["xreset"]
+    deck = (run_folder / "running.sp").read_text()
+    assert deck.count(stimulus.reset_switch_open()) == 1
+
+
+def test_reset_open_needs_the_neuron(run_folder, monkeypatch):
+    fake_ngspice(monkeypatch, run_folder)
+    with pytest.raises(ValueError):
+        spice.run("block", "* block body", top=False, reset_open=True)
+
+
+def test_idle_bodies_leave_the_gate_to_the_run():
+    assert stimulus.RESET_GATE not in stimulus.idle_neuron(1)
+    assert stimulus.RESET_GATE not in stimulus.running_neuron(2, 10e6)
