@@ -55,12 +55,30 @@ wrdata lock4.dat idiv vdiv vgoff
     return point["m"] - point["mid"], ratio
 
 
+def rest_offsets():
+    """vmem against vrest at the idle neuron's operating point, every code, from one deck.
+
+    The decay fit's asymptote absorbs the leak's curvature, so the rest offset is taken here.
+    """
+    supply = spice.corner()["vdd"]
+    lines = []
+    for units in range(1, 9):
+        word = units - 1
+        for bit in range(3):
+            lines.append("alter vcode%d dc = %g" % (bit, supply if word >> bit & 1 else 0))
+        lines.append("op\nlet offset = v(xneuron.vmem) - v(vrest)\necho \"offset%d = $&offset\"" % units)
+    body = stimulus.idle_neuron(1) + "\n.control\n%s\n.endc\n" % "\n".join(lines)
+    log = spice.run("rest", body, reset_open=True)
+    return {units: spice.value(log, "offset%d" % units) for units in range(1, 9)}
+
+
 def main():
     taus = {}
-    rest = {}
+    asymptote = {}
     for units in range(1, 9):
         taus[units], v_inf = membrane.decay(units)
-        rest[units] = v_inf - stimulus.V_REST
+        asymptote[units] = v_inf - stimulus.V_REST
+    rest = rest_offsets()
     spice.report(
         tau_code1_us=taus[1] * 1e6,
         tau_code8_us=taus[8] * 1e6,
@@ -68,6 +86,7 @@ def main():
         cmem_pf=membrane.capacitance(1, "cmem1") * 1e12,
         cmem_code8_pf=membrane.capacitance(8, "cmem8") * 1e12,
         rest_offset_mv=1e3 * max(rest.values(), key=abs),
+        fit_asymptote_mv=1e3 * max(asymptote.values(), key=abs),
     )
     error, ratio = lock()
     spice.report(lock_error_mv=1e3 * error, unit_ratio=ratio)

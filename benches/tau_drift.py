@@ -2,14 +2,12 @@
 
 from lewleak import measure, membrane, spice
 
-TEMPERATURES = (-40, 0, 27, 85, 125)
-
 
 def main():
     worst = 0.0
     figures = {}
     for units in (1, 8):
-        taus = {temp: membrane.decay(units, temp)[0] for temp in TEMPERATURES}
+        taus = {temp: membrane.decay(units, temp)[0] for temp in membrane.DRIFT_TEMPERATURES}
         worst = max(worst, measure.drift(taus))
         for temp, tau in taus.items():
             figures["tau_code%d_%s_us" % (units, ("m%d" % -temp) if temp < 0 else temp)] = tau * 1e6

@@ -12,12 +12,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from lewleak import measure, plot
+from lewleak import measure, membrane, plot
 from lewleak.spice import SimulationError, read_table
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:purple", "fast_hot": "tab:red"}
-TEMPERATURES = (-40, 0, 27, 85, 125)
 DPI = 90
 
 
@@ -182,7 +181,7 @@ def tau_codes_plot(run, target):
 
 def tau_drift_plot(run, target):
     figure, axes = _figure()
-    temps = np.array(TEMPERATURES)
+    temps = np.array(membrane.DRIFT_TEMPERATURES)
     name = lambda temp: "m%d" % -temp if temp < 0 else "%d" % temp
     for corner in CORNERS:
         for units, style in ((1, "o-"), (8, "s--")):

@@ -6,15 +6,17 @@ from lewleak import measure, spice, stimulus
 
 STEP = 0.1
 TAU_CODE1 = 8e-6
+# tau_drift's temperatures, close enough that a bump in the curve shows
+DRIFT_TEMPERATURES = (-40, -20, 0, 27, 50, 85, 105, 125)
 
 
 def decay(units, temp=None):
     """Release vmem from rest + 100 mV; fit tau with a free asymptote. Returns (tau, v_inf)."""
     tau = TAU_CODE1 / units
     name = "decay%d" % units if temp is None else "decay%d_%+d" % (units, temp)
-    # With the clock at rest the latch evaluates throughout. It starts balanced, as vmem starts
-    # at vth, and snaps without a clock edge some 45 mV lower; the node shunt carries that snap
-    # through at slow_cold (design note "Cold decay stopped at the latch's snap").
+    # With the clock at rest the latch evaluates throughout. The idle threshold lies above the
+    # decay's start, so the latch decides at once and stays quiet; the node shunt is kept because
+    # the off devices at -40 C leave nodes with almost no conductance.
     body = stimulus.idle_neuron(units) + "\n.option " + spice.NODE_SHUNT + """
 .ic v(xneuron.vmem)=%g
 .control

@@ -117,6 +117,11 @@ def reset_switch_open():
     return "vreset_gate_src reset_gate_s 0 0\nrreset_gate reset_gate_s xneuron.%s 1k" % RESET_GATE
 
 
+# the idle neuron's threshold, above the decays' start at rest + 100 mV, so that the latch
+# settles at once and stays decided while vmem falls
+IDLE_THRESHOLD = 0.15
+
+
 def idle_neuron(units, ramp=None, segments=1):
     """The neuron held in reset with no input and the clock stopped, code n = units.
 
@@ -125,7 +130,7 @@ def idle_neuron(units, ramp=None, segments=1):
     """
     return "\n".join([
         supplies(ramp, segments),
-        threshold(),
+        threshold(IDLE_THRESHOLD),
         code(units),
         clock(running=False),
         reset(release=None),
