@@ -26,16 +26,16 @@ ctrl: build/ctrl/lewleak_ctrl.sp
 build/ctrl/lewleak_ctrl.sp: rtl/lewleak_ctrl.sv flow/ctrl_netlist.py $(VENV)/ready
 	$(PYTHON) flow/ctrl_netlist.py
 
-# whole neuron at typical, and its waveform
-neuron: ctrl
+# whole neuron at typical, and its waveform; signoff reads the drawn core, so the layout comes first
+neuron: ctrl layout
 	$(SIGNOFF) sim signoff/lewleak.toml pulse_train --corner tt
 	$(PYTHON) -m lewleak.plot $(NEURON_RUN)/train.dat build/plots/neuron_tt.png
 
 # control logic testbench and flow; signoff reads every cell's netlist, so ctrl comes first
-logic: ctrl
+logic: ctrl layout
 	$(SIGNOFF) sim signoff/lewleak.toml logic_bench
 
-flow: ctrl
+flow: ctrl layout
 	$(SIGNOFF) sim signoff/lewleak.toml logic_flow
 
 test: venv
