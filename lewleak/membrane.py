@@ -14,10 +14,10 @@ def decay(units, temp=None):
     """Release vmem from rest + 100 mV; fit tau with a free asymptote. Returns (tau, v_inf)."""
     tau = TAU_CODE1 / units
     name = "decay%d" % units if temp is None else "decay%d_%+d" % (units, temp)
-    # With the clock at rest the latch evaluates throughout. The idle threshold lies above the
-    # decay's start, so the latch decides at once and stays quiet; the node shunt is kept because
-    # the off devices at -40 C leave nodes with almost no conductance.
-    body = stimulus.idle_neuron(units) + "\n.option " + spice.NODE_SHUNT + """
+    # clk is held high, which keeps the latch in its reset half. Evaluating on a stopped clock it
+    # snapped without an edge as vmem passed the threshold, and put a bump into the drift curve.
+    # The node shunt stays, because the off devices at -40 C leave nodes with almost no conductance.
+    body = stimulus.idle_neuron(units, clock_level="{vdd}") + "\n.option " + spice.NODE_SHUNT + """
 .ic v(xneuron.vmem)=%g
 .control
 set wr_singlescale

@@ -82,9 +82,9 @@ CLOCK_DELAY = 5e-9
 FIRST_EDGE = CLOCK_DELAY + EDGE / 2
 
 
-def clock(running=True, delay=CLOCK_DELAY):
+def clock(running=True, delay=CLOCK_DELAY, held="0"):
     if not running:
-        return "vclk_src clk_s 0 0\nrclk clk_s clk 50"
+        return "vclk_src clk_s 0 %s\nrclk clk_s clk 50" % held
     # the flip-flops and the latch switch inside the clock edges, which need two segments
     high = CLOCK_PERIOD / 2 - EDGE
     return ramp_train("vclk_src", "clk_s", delay, high, CLOCK_PERIOD, steps=2) + "\nrclk clk_s clk 50"
@@ -117,22 +117,17 @@ def reset_switch_open():
     return "vreset_gate_src reset_gate_s 0 0\nrreset_gate reset_gate_s xneuron.%s 1k" % RESET_GATE
 
 
-# the idle neuron's threshold, above the decays' start at rest + 100 mV, so that the latch
-# settles at once and stays decided while vmem falls
-IDLE_THRESHOLD = 0.15
-
-
-def idle_neuron(units, ramp=None, segments=1):
-    """The neuron held in reset with no input and the clock stopped, code n = units.
+def idle_neuron(units, ramp=None, segments=1, clock_level="0"):
+    """The neuron held in reset with no input and the clock stopped at clock_level, code n = units.
 
     In reset the logic holds mem_rst high, which would short the membrane to rest, so a bench of
     the idle neuron runs with spice.run's reset_open, which holds the switch open on its own gate.
     """
     return "\n".join([
         supplies(ramp, segments),
-        threshold(IDLE_THRESHOLD),
+        threshold(),
         code(units),
-        clock(running=False),
+        clock(running=False, held=clock_level),
         reset(release=None),
         pulses(rate=None),
         spike_load(),
