@@ -1,24 +1,42 @@
-"""model_agreement: spike count of the model against the transistor neuron on one irregular train."""
+"""model_agreement: spikes of the model against the transistor neuron on one irregular train."""
+
+import numpy as np
 
 from lewleak import characterise, measure, model, spice, stimulus
 
-SEED = 2
+# code 8 at 50 mV under 6 to 10 MHz, where V-infinity lies 1.2 to 2 times above the threshold, so
+# the leak sets each interval (about 1.3 us) and G scaled by 0.8 or 1.25 moves the model's count
+# by 18 %. Leak-limited intervals are longer than 1.3 tau, so 14 us are needed for 11 spikes.
+UNITS = 8
+THRESHOLD = 0.05
+SEED = 1
+LOW_RATE = 6e6
+HIGH_RATE = 10e6
 START = 200e-9
-STOP = 7e-6
+STOP = 14e-6
 # spikes this close to the end may be registered in one record and not the other
 TAIL = 100e-9
+SCALES = (0.8, 1.25)
+
+
+def pulse_starts():
+    return stimulus.stepped_rate_starts(SEED, START, STOP - 300e-9, LOW_RATE, HIGH_RATE)
+
+
+def model_spikes(found, starts, scale=1.0):
+    return model.run(model.scaled(found, scale), stimulus.charge_centres(starts), THRESHOLD, STOP - TAIL,
+                     release=characterise.RELEASE)
 
 
 def main():
-    units, threshold = characterise.UNITS, characterise.THRESHOLD
-    found, trip_run = characterise.parameters(units, threshold)
-    starts = stimulus.stepped_rate_starts(SEED, START, STOP - 300e-9)
+    found, trip_run = characterise.parameters(UNITS, THRESHOLD)
+    starts = pulse_starts()
 
     # transistors
     body = "\n".join([
         stimulus.supplies(),
-        stimulus.threshold(threshold),
-        stimulus.code(units),
+        stimulus.threshold(THRESHOLD),
+        stimulus.code(UNITS),
         stimulus.clock(),
         stimulus.reset(release=characterise.RELEASE),
         stimulus.pulse_list(starts),
@@ -41,16 +59,22 @@ wrdata agreement.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst)
     stray = measure.stray_events(table["time"], table["v(xneuron.mem_rst)"], table["v(spike)"], level,
                                  stimulus.FIRST_EDGE, stimulus.CLOCK_PERIOD)
 
-    # model
-    modelled = model.run(found, stimulus.charge_centres(starts), threshold, STOP - TAIL,
-                         release=characterise.RELEASE)
+    # model, and its count with the leak scaled
+    modelled = model_spikes(found, starts)
+    scaled = {scale: model_spikes(found, starts, scale).size for scale in SCALES}
 
     if measured.size == 0:
         raise ValueError("the transistor neuron did not fire")
+    offsets = measure.spike_offsets(measured, modelled, stimulus.CLOCK_PERIOD)
     spice.report(
         count_error_pct=100.0 * abs(modelled.size / measured.size - 1),
         spikes=measured.size,
         model_spikes=modelled.size,
+        median_offset_cycles=float(np.median(offsets)),
+        worst_offset_cycles=float(np.max(offsets)),
+        model_spikes_g080=scaled[0.8],
+        model_spikes_g125=scaled[1.25],
+        leak_sensitivity_pct=100.0 * min(abs(count / modelled.size - 1) for count in scaled.values()),
         stray_events=stray,
         pulses=len(starts),
         accepted_points=run.accepted_points,

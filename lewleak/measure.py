@@ -362,3 +362,15 @@ def stray_events(time, mem_rst, spike, level, first_edge, period, window=2e-9):
             if not (paired and on_edge):
                 stray += 1
     return stray
+
+
+def spike_offsets(measured, modelled, period):
+    """Offset of each measured spike from the nearest modelled one, in clock periods.
+
+    A spike that the other record lacks still counts, against its nearest neighbour.
+    """
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.size == 0 or modelled.size == 0:
+        raise ValueError("both records need a spike")
+    return np.min(np.abs(measured[:, None] - modelled[None, :]), axis=1) / period
