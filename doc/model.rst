@@ -26,8 +26,9 @@ Parameters
 
 Every parameter comes from block simulations at the corner of the bench that uses it, made by
 lewleak/characterise.py through the neuron, so the extracted core is used where signoff has it.
-The benches run at code 3 with the threshold 23 mV above rest, between the levels that two and
+model_params runs at code 3 with the threshold 23 mV above rest, between the levels that two and
 three pulses reach at every corner (design note "Model agreement near the trip point").
+model_agreement characterises at its own code and threshold, code 8 and 50 mV.
 
 .. list-table::
    :header-rows: 1
@@ -91,13 +92,23 @@ The offset current has no row because the specification sets no bound on it.
 Agreement with the transistors
 ------------------------------
 
-model_agreement characterises the blocks, then runs the clocked transistor neuron and the model
-on the same input: a seeded train of 20 ns pulses whose rate steps every microsecond to a value
-drawn between 5 and 12 MHz (stimulus.stepped_rate_starts, seed 2), 7 us long. Spikes within
-100 ns of the end are left out of both counts. The locked row model_agreement holds the count
-error to 10 % at every corner, and the aim is 3 %. stray_events counts rises of spike or mem_rst
-off a rising clock edge (design note "Logic state jumps in clocked runs"), and accepted_points
-bounds the transistor run.
+model_agreement characterises the blocks at code 8 with the threshold 50 mV above rest, then runs
+the clocked transistor neuron and the model on the same input: a seeded train of 20 ns pulses
+whose rate steps every microsecond to a value drawn between 6 and 10 MHz
+(stimulus.stepped_rate_starts, seed 1), 14 us long. V∞ then lies 1.2 to 2 times above the
+threshold, so the leak sets each interval (about 1.3 us). In the model with the typical
+parameters, G scaled by 0.8 or 1.25 moves the count from 11 to 13 or 9, and by 0.95 or 1.05 leaves
+it at 11 (tests/test_model_agreement.py). The bench prints the same two counts at its own corner.
+Spikes within 100 ns of the end are left out of both counts. The locked row model_agreement holds
+the count error to 10 % at every corner, and the aim is 3 %. Each transistor spike is also
+compared with the model's nearest spike: the median offset must stay within one input pulse at
+the train's lowest rate (8 cycles) and the worst within two (17 cycles). stray_events counts rises
+of spike or mem_rst off a rising clock edge (design note "Logic state jumps in clocked runs"), and
+accepted_points bounds the transistor run.
+
+Leak-limited intervals are longer than about 1.3 τ, so a train that holds ten or more of them at
+code 8 must be about 14 us long. The first release ran at code 3 and 23 mV on a 7 us train, where
+each spike followed the third pulse after the dead time and the count did not depend on G.
 
 The table gives the runs of ``signoff sim signoff/lewleak.toml model_agreement --corner
 tt,slow_cold,fast_hot -j 3`` on the extracted core, with the model as committed. Wall time is
