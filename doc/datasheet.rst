@@ -192,6 +192,11 @@ The time constant's absolute value follows the rppd sheet resistance and the cap
 capacitance of the die, so it differs between process corners by about their spread, while at a
 given corner it holds over temperature (time-constant drift in the table).
 
+The time constants in the tables are fitted to a decay from rest + 100 mV with a free asymptote.
+The triode leak's conductance changes over that span by up to the conductance spread, so the
+fitted τ is an effective value over the decay, and the fit's asymptote is not the rest level. The
+rest offset is therefore read at the DC operating point of the idle neuron, vmem against vrest.
+
 While rst_n is low, mem_rst is held high and the membrane stays at rest whatever the input does.
 The servo needs a few microseconds after the supply comes up before the time constant is valid
 (servo start-up in the table). The threshold range starts at 10 mV above rest to stay well

@@ -250,7 +250,7 @@ CHARACTERISTICS = (
     ("Code error", "worst \\|τ(n) n / τ(1) − 1\\|, n = 2 to 8", "tau_codes", "code_error_pct", "%", 1, CORNERS),
     ("Time-constant drift", "−40 to 125 °C against 27 °C, codes 1 and 8", "tau_drift", "drift_pct", "%", 1, CORNERS),
     ("Membrane capacitance", "code 1, 10 kHz", "tau_codes", "cmem_pf", "pF", 1, CORNERS),
-    ("Rest offset", "decay asymptote against vrest, worst code", "tau_codes", "rest_offset_mv", "mV", 1, CORNERS),
+    ("Rest offset", "vmem against vrest at the idle operating point, worst code", "tau_codes", "rest_offset_mv", "mV", 1, CORNERS),
     ("Servo lock error", "M against mid, code 1", "tau_codes", "lock_error_mv", "mV", 1, CORNERS),
     ("Leak conductance, code 1", "at 50 mV above rest", "leak_dc", "g_code1_ns", "nS", 1, CORNERS),
     ("Leak conductance, code 8", "at 50 mV above rest", "leak_dc", "g_code8_ns", "nS", 1, CORNERS),
