@@ -254,7 +254,7 @@ CHARACTERISTICS = (
     ("Servo lock error", "M against mid, code 1", "tau_codes", "lock_error_mv", "mV", 1, CORNERS),
     ("Leak conductance, code 1", "at 50 mV above rest", "leak_dc", "g_code1_ns", "nS", 1, CORNERS),
     ("Leak conductance, code 8", "at 50 mV above rest", "leak_dc", "g_code8_ns", "nS", 1, CORNERS),
-    ("Conductance spread", "5 to 100 mV above rest, codes 1 and 8", "leak_dc", "spread_pct", "%", 1, CORNERS),
+    ("Conductance spread", "1 to 100 mV above rest, codes 1 and 8", "leak_dc", "spread_pct", "%", 1, CORNERS),
     ("Inter-spike interval", "code 2, 10 MHz input, threshold rest + 100 mV", "pulse_train", "isi_us", "us", 1, CORNERS),
     ("Interval against the LIF law", "as above, nominal 2 pF, 500 nS, 20 fC", "pulse_train", "law_error_pct", "%", 1, CORNERS),
     ("Reset and refractory time", "mem_rst high", "pulse_train", "dead_time_ns", "ns", 1, CORNERS),

@@ -52,7 +52,7 @@ def fit_decay(time, volts):
     return tau, v_inf, a
 
 
-def conductance_curve(volts, amps, v_rest, i_rest, low=0.005, high=0.1):
+def conductance_curve(volts, amps, v_rest, i_rest, low=0.001, high=0.1):
     """Large-signal conductance G = (I(V) - I(v_rest)) / (V - v_rest) over low..high above rest.
 
     Returns (volts above rest, G), sorted by voltage.
@@ -69,10 +69,11 @@ def conductance_curve(volts, amps, v_rest, i_rest, low=0.005, high=0.1):
     return above[keep][order], ((i[keep] - i_rest) / above[keep])[order]
 
 
-def conductance_spread(volts, amps, v_rest, i_rest, v_lock=0.05, low=0.005, high=0.1):
+def conductance_spread(volts, amps, v_rest, i_rest, v_lock=0.05, low=0.001, high=0.1):
     """Large-signal conductance spread (Gmax - Gmin) / G(v_lock) over low..high above rest.
 
-    Returns (spread, g_lock).
+    The default span starts 1 mV above rest, because the specification's span starts at rest and
+    the quotient has no value at rest itself. Returns (spread, g_lock).
     """
     above, g = conductance_curve(volts, amps, v_rest, i_rest, low, high)
     g_lock = np.interp(v_lock, above, g)

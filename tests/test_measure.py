@@ -39,17 +39,17 @@ def triode(v, beta=2.5e-6, veff=0.25, n=1.3):
 
 
 def test_spread_of_triode_law():
-    v = 0.2 + np.arange(0, 0.1001, 0.0025)
+    v = 0.2 + np.arange(0, 0.1001, 0.001)
     i = triode(v - 0.2)
     spread, g_lock = measure.conductance_spread(v, i, 0.2, 0.0)
-    # g = beta (veff - n x / 2) from 5 to 100 mV, against x = 50 mV
-    expected = (1.3 * 0.095 / 2) / (0.25 - 1.3 * 0.05 / 2)
+    # g = beta (veff - n x / 2) from 1 to 100 mV, against x = 50 mV
+    expected = (1.3 * 0.099 / 2) / (0.25 - 1.3 * 0.05 / 2)
     assert spread == pytest.approx(expected, rel=1e-6)
     assert g_lock == pytest.approx(2.5e-6 * (0.25 - 1.3 * 0.025), rel=1e-6)
 
 
 def test_spread_subtracts_rest_current():
-    v = 0.2 + np.arange(0, 0.1001, 0.0025)
+    v = 0.2 + np.arange(0, 0.1001, 0.001)
     offset = 3e-9
     with_offset, _ = measure.conductance_spread(v, triode(v - 0.2) + offset, 0.2, offset)
     without, _ = measure.conductance_spread(v, triode(v - 0.2), 0.2, 0.0)
@@ -272,10 +272,10 @@ def test_window_charge_rejects_bad_windows():
 
 
 def test_conductance_curve_of_triode_law():
-    v = 0.2 + np.arange(0.1, -0.0001, -0.0025)
+    v = 0.2 + np.arange(0.1, -0.0001, -0.001)
     above, g = measure.conductance_curve(v, triode(v - 0.2), 0.2, 0.0)
     assert np.all(np.diff(above) > 0)
-    assert above[0] == pytest.approx(0.005) and above[-1] == pytest.approx(0.1)
+    assert above[0] == pytest.approx(0.001) and above[-1] == pytest.approx(0.1)
     assert g == pytest.approx(2.5e-6 * (0.25 - 1.3 * above / 2), rel=1e-9)
 
 
