@@ -6,9 +6,9 @@ statistics too long for CI. ``make crossings`` runs each block's shortest bench 
 with the configuration benches/crossings.toml, which takes the cells, benches and rows of the
 sign-off and adds the crossings and a few rows of its own. Benches that use the core simulate its
 extracted netlist, and the other blocks their schematics. mirror_dc, input_charge, reset_switch
-and ctrl_sequence do not use the core. leak_dc was run on the drawn core before the comparator's
-latch was redrawn (doc/notes/comparator_layout_coupling.rst), which carries none of the leak's
-current, and comparator_decide after it.
+and ctrl_sequence do not use the core. leak_dc measures the spread from 1 mV above rest, and
+comparator_decide was run on the core with the redrawn latch
+(doc/notes/comparator_layout_coupling.rst).
 
 Crossings
 ---------
@@ -90,9 +90,9 @@ the crossings and where it lies, and the range of the 32 values.
    * - leak_dc
      - leak_conductance_spread
      - ≤ 35 %
-     - 32.8 %
+     - 34.6 %
      - ff_1v32_m40_wcs
-     - 10.6 to 32.8 %
+     - 11.1 to 34.6 %
    * - comparator_decide
      - comparator_decide
      - ≤ 5 ns
@@ -170,18 +170,161 @@ gate_headroom). The servo's output can reach vdd − 0.1 V = 0.98 V.
      - 0.846 V
      - 134 mV
 
-The gate stays inside the output range at the worst crossing, so the range bit of the plan is not
-needed and is not built. This run was made on the drawn core before the comparator's latch was
-redrawn.
+The gate stays inside the output range at the worst crossing, but there it leaves the servo's
+output source too little voltage for its gain (doc/notes/servo_crossings.rst). The study of a lower
+gate is in doc/notes/servo_gate_study.rst. This run was made on the drawn core before the
+comparator's latch was redrawn, and leak_dc's vg at every crossing is in the next section.
 
-Conductance spread at the cold corners
---------------------------------------
+Conductance spread from rest
+----------------------------
 
 The spread is widest where the leak's overdrive is lowest. The servo sets β·Veff to the
 conductance that R_ref gives, so Veff is smallest where β is largest (fast NMOS, −40 °C) and R_ref
-largest (rppd wcs). On the extracted core leak_dc gives 32.8 % at ff_1v32_m40_wcs, 32.2 % at
-fs_1v32_m40_wcs and 31.0 % at sf_1v32_m40_wcs, against 35 %. The fast, cold crossing with
-high-resistance passives is held as the own row leak_spread_fast_cold.
+largest (rppd wcs). leak_dc measures it from 1 mV above rest in 1 mV steps, because the
+specification's span starts at rest, and prints the servo gate at code 1. On the extracted core it
+gives 34.6 % at ff_1v32_m40_wcs against 35 %, and seven cold crossings with high-resistance
+passives lie above 32 %. The fast, cold crossing with high-resistance passives is held as the own
+row leak_spread_fast_cold. The choice that lowers the gate at the hot end and the spread at the cold
+end together is in doc/notes/servo_gate_study.rst.
+
+Run: ``signoff sim benches/crossings.toml leak_dc --samples 0 -j 2 --corner CROSSINGS`` on the
+extracted core of 2d9aea5. The spread is the larger of codes 1 and 8, and G is at code 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Spread from rest
+     - G at 50 mV
+     - vg
+   * - ff_1v08_125_bcs
+     - 12.5 %
+     - 280 nS
+     - 0.766 V
+   * - ff_1v08_125_wcs
+     - 15.6 %
+     - 228 nS
+     - 0.679 V
+   * - ff_1v08_m40_bcs
+     - 29.5 %
+     - 282 nS
+     - 0.621 V
+   * - ff_1v08_m40_wcs
+     - 34.5 %
+     - 231 nS
+     - 0.586 V
+   * - ff_1v32_125_bcs
+     - 12.6 %
+     - 280 nS
+     - 0.766 V
+   * - ff_1v32_125_wcs
+     - 15.6 %
+     - 228 nS
+     - 0.679 V
+   * - ff_1v32_m40_bcs
+     - 29.5 %
+     - 282 nS
+     - 0.621 V
+   * - ff_1v32_m40_wcs
+     - 34.6 %
+     - 231 nS
+     - 0.586 V
+   * - fs_1v08_125_bcs
+     - 12.0 %
+     - 276 nS
+     - 0.809 V
+   * - fs_1v08_125_wcs
+     - 14.9 %
+     - 226 nS
+     - 0.720 V
+   * - fs_1v08_m40_bcs
+     - 28.9 %
+     - 281 nS
+     - 0.660 V
+   * - fs_1v08_m40_wcs
+     - 33.9 %
+     - 230 nS
+     - 0.624 V
+   * - fs_1v32_125_bcs
+     - 12.0 %
+     - 277 nS
+     - 0.809 V
+   * - fs_1v32_125_wcs
+     - 14.9 %
+     - 226 nS
+     - 0.720 V
+   * - fs_1v32_m40_bcs
+     - 28.9 %
+     - 281 nS
+     - 0.660 V
+   * - fs_1v32_m40_wcs
+     - 33.9 %
+     - 230 nS
+     - 0.624 V
+   * - sf_1v08_125_bcs
+     - 11.5 %
+     - 273 nS
+     - 0.894 V
+   * - sf_1v08_125_wcs
+     - 14.3 %
+     - 224 nS
+     - 0.804 V
+   * - sf_1v08_m40_bcs
+     - 27.7 %
+     - 281 nS
+     - 0.739 V
+   * - sf_1v08_m40_wcs
+     - 32.6 %
+     - 230 nS
+     - 0.701 V
+   * - sf_1v32_125_bcs
+     - 11.4 %
+     - 274 nS
+     - 0.896 V
+   * - sf_1v32_125_wcs
+     - 14.3 %
+     - 225 nS
+     - 0.804 V
+   * - sf_1v32_m40_bcs
+     - 27.7 %
+     - 281 nS
+     - 0.739 V
+   * - sf_1v32_m40_wcs
+     - 32.6 %
+     - 230 nS
+     - 0.701 V
+   * - ss_1v08_125_bcs
+     - 11.2 %
+     - 271 nS
+     - 0.936 V
+   * - ss_1v08_125_wcs
+     - 13.9 %
+     - 223 nS
+     - 0.846 V
+   * - ss_1v08_m40_bcs
+     - 27.2 %
+     - 281 nS
+     - 0.778 V
+   * - ss_1v08_m40_wcs
+     - 32.0 %
+     - 230 nS
+     - 0.740 V
+   * - ss_1v32_125_bcs
+     - 11.1 %
+     - 273 nS
+     - 0.940 V
+   * - ss_1v32_125_wcs
+     - 13.9 %
+     - 224 nS
+     - 0.846 V
+   * - ss_1v32_m40_bcs
+     - 27.1 %
+     - 281 nS
+     - 0.778 V
+   * - ss_1v32_m40_wcs
+     - 32.0 %
+     - 230 nS
+     - 0.740 V
 
 Time constant over mismatch
 ---------------------------
