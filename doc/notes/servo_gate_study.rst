@@ -4,8 +4,8 @@ Lowering the servo gate
 At ss, 1.08 V, 125 °C with rppd bcs the first release's units need a gate of 0.936 V, which leaves
 the servo's PMOS output source 0.14 V, so the loop gain falls to 21.7 dB and the crossover to
 37.7 kHz on the schematic. The aim is vg ≤ vdd − 0.2 V (0.88 V) at that crossing, with at least
-30 dB and 50 kHz, while the spread from rest stays at or under 32 % at every crossing. The widest spread is at ff,
-1.32 V, −40 °C with rppd wcs, 34.6 % on the schematic.
+30 dB and 50 kHz, while the spread from rest stays at or under 32 % at every crossing. The widest
+spread is at ff, 1.32 V, −40 °C with rppd wcs, 34.6 % on the schematic.
 
 Each candidate was simulated on the schematic with the units of the array, the replica and the
 mid-side gate dummies changed alike, at those two crossings (leak_dc, which prints vg at code 1,
@@ -116,13 +116,19 @@ step (β × 2) is coarser than needed. With the bit set, Veff must stay above ab
 step itself would toggle the bit. For a step of 2 the sense then has about 20 mV at either end. The
 chosen sizing has units of seven 9.6 um segments and a switch across two segments of every unit, a
 step of 1.4. With the bit clear the cold spread is 31.6 %, and with the bit set the hot crossing
-needs 0.837 V and keeps 39.2 dB and 70.0 kHz (the last two rows of the table). A sense of Veff
-against a diode-connected unit segment that sets the bit near 0.40 V and clears it near 0.25 V
-leaves about 40 mV at each end. The bit needs no isolated well, and the units' bulk stays on vss,
-where the curvature is lowest. The range bit and its sense are not built yet, so the core keeps
-the first release's units.
+needs 0.837 V and keeps 39.2 dB and 70.0 kHz (the last two rows of the table). A 0.3 um / 0.13 um
+NMOS across the two segments at the source end gives the same vg and spread in either state as the
+units of five and seven segments.
+
+The sense must trip at a fixed Veff, setting the bit near 0.40 V and clearing it near 0.25 V, which
+leaves about 40 mV at each end. It compares vg with the gate-source voltage of a diode-connected
+NMOS on vrest plus a step made by a current in rppd. A sense that compares a unit-like device's
+saturation current with a fixed current would trip at a Veff that rises about 1.6 times from −40 to
+125 °C, and a bit set at the hot end would then clear only near 0.18 V on cooling, past 32 %. The
+bit needs no isolated well, and the units' bulk stays on vss, where the curvature is lowest. The
+range bit and its sense are not built yet, so the core keeps the first release's units.
 
 Runs: ``signoff sim benches/crossings.toml leak_dc --schematic --samples 0 --corner
 ss_1v08_125_bcs,ff_1v32_m40_wcs`` and ``signoff sim benches/crossings.toml servo_loop --schematic
 --samples 0 --corner ss_1v08_125_bcs``, each on a copy of the circuits with the change of its row.
-The well voltages were set by a source on a node shared by the units' bulk terminals.
+The well voltages, and the switch's gate, were set by a source on a node of their own.
