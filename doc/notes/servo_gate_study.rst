@@ -111,7 +111,7 @@ The gate at the hot end and the spread at the cold end both follow Veff = G / β
 66 um, so no single length meets both. The range bit is therefore chosen.
 
 An equal half in parallel lowers the hot gate by 251 mV, so Veff there is about 0.5 V, and its
-step (β × 2) is coarser than needed. With the bit set, Veff must stay above about 0.21 V to keep
+step (β × 2) is coarser than needed. With the bit set, Veff must stay above about 0.2 V to keep
 32 %, and the sense must clear the bit at a Veff below its setting point divided by the step, or the
 step itself would toggle the bit. For a step of 2 the sense then has about 20 mV at either end. The
 chosen sizing has units of seven 9.6 um segments and a switch across two segments of every unit, a
