@@ -121,12 +121,12 @@ NMOS across the two segments at the source end gives the same vg and spread in e
 units of five and seven segments.
 
 The sense must trip at a fixed Veff, setting the bit near 0.40 V and clearing it near 0.25 V, which
-leaves about 40 mV at each end. It compares vg with the gate-source voltage of a diode-connected
-NMOS on vrest plus a step made by a current in rppd. A sense that compares a unit-like device's
-saturation current with a fixed current would trip at a Veff that rises about 1.6 times from −40 to
-125 °C, and a bit set at the hot end would then clear only near 0.18 V on cooling, past 32 %. The
-bit needs no isolated well, and the units' bulk stays on vss, where the curvature is lowest. The
-range bit and its sense are not built yet, so the core keeps the first release's units.
+leaves about 40 mV at each end. A comparison of vg with the gate-source voltage of a diode-connected
+NMOS on vrest plus a step made by a current in rppd does that. A sense that compares a unit-like
+device's saturation current with a fixed current would trip at a Veff that rises about 1.6 times
+from −40 to 125 °C, and a bit set at the hot end would then clear only near 0.18 V on cooling, past
+32 %. The bit needs no isolated well, and the units' bulk stays on vss, where the curvature is
+lowest. The range bit and its sense are not built yet, so the core keeps the first release's units.
 
 Runs: ``signoff sim benches/crossings.toml leak_dc --schematic --samples 0 --corner
 ss_1v08_125_bcs,ff_1v32_m40_wcs`` and ``signoff sim benches/crossings.toml servo_loop --schematic
