@@ -20,6 +20,20 @@ rcode0 code_s code0 1k
 rcode1 code_s code1 1k
 rcode2 code_s code2 1k
 
+* trim at the default code
+vtrim0 trim0_s 0 {vdd}
+rtrim0 trim0_s trim0 1k
+vtrim1 trim1_s 0 {vdd}
+rtrim1 trim1_s trim1 1k
+vtrim2 trim2_s 0 0
+rtrim2 trim2_s trim2 1k
+vtrim3 trim3_s 0 {vdd}
+rtrim3 trim3_s trim3 1k
+vtrim4 trim4_s 0 {vdd}
+rtrim4 trim4_s trim4 1k
+vtrim5 trim5_s 0 0
+rtrim5 trim5_s trim5 1k
+
 * membrane forced through 100 kohm, threshold steps 1 mV either side of it
 * The leak divides the forced level, so the steps are set about the node's operating point.
 vmem mems 0 0.25125
@@ -33,7 +47,8 @@ vclk clks 0 pwl(0 {vdd} 400n {vdd} 401n 0 410n 0 411n {vdd} 800n {vdd} 801n 0 81
 + 1700n {vdd} 1701n 0 1710n 0 1711n {vdd} 1720n {vdd}) r=1700n
 rclk clks clk 50
 
-xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 ib_srv ib_pre cmp lewleak_core
+xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 ib_srv ib_pre cmp
++ lewleak_core
 xff q qn clk cmp vddf vddf vss sg13g2_dfrbp_1
 
 .control

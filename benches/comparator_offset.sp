@@ -20,6 +20,20 @@ rcode0 code_s code0 1k
 rcode1 code_s code1 1k
 rcode2 code_s code2 1k
 
+* trim at the default code
+vtrim0 trim0_s 0 {vdd}
+rtrim0 trim0_s trim0 1k
+vtrim1 trim1_s 0 {vdd}
+rtrim1 trim1_s trim1 1k
+vtrim2 trim2_s 0 0
+rtrim2 trim2_s trim2 1k
+vtrim3 trim3_s 0 {vdd}
+rtrim3 trim3_s trim3 1k
+vtrim4 trim4_s 0 {vdd}
+rtrim4 trim4_s trim4 1k
+vtrim5 trim5_s 0 0
+rtrim5 trim5_s trim5 1k
+
 * membrane ramp 5 mV either side of vth at 15 mV/us, up and down: the offset's sigma is below
 * 1 mV, so a sample would need a 5-sigma offset to miss a trip point, and a missed trip point
 * fails the row. Every 20 ns cycle costs the same, so the span sets the bench's CPU time.
@@ -40,7 +54,8 @@ rclk clks clk 50
 * sampling flip-flop, reset at power-up
 vrst rsts 0 pwl(0 0 100n 0 101n {vdd})
 rrst rsts rstb 1k
-xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 ib_srv ib_pre cmp lewleak_core
+xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 ib_srv ib_pre cmp
++ lewleak_core
 xff q qn clk cmp rstb vddf vss sg13g2_dfrbp_1
 
 * wiring between the blocks, as estimated in the neuron

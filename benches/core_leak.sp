@@ -19,6 +19,20 @@ rcode0 codesrc code0 1k
 rcode1 codesrc code1 1k
 rcode2 codesrc code2 1k
 
+* trim at the default code
+vtrim0 trim0_s 0 {vdd}
+rtrim0 trim0_s trim0 1k
+vtrim1 trim1_s 0 {vdd}
+rtrim1 trim1_s trim1 1k
+vtrim2 trim2_s 0 0
+rtrim2 trim2_s trim2 1k
+vtrim3 trim3_s 0 {vdd}
+rtrim3 trim3_s trim3 1k
+vtrim4 trim4_s 0 {vdd}
+rtrim4 trim4_s trim4 1k
+vtrim5 trim5_s 0 0
+rtrim5 trim5_s trim5 1k
+
 * bias currents drawn from the pmos diodes
 isrv ib_srv 0 1u
 ipre ib_pre 0 4u
@@ -27,7 +41,8 @@ ipre ib_pre 0 4u
 vforce force 0 0.2
 rforce force vmem 100
 
-xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 ib_srv ib_pre cmp lewleak_core
+xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 ib_srv ib_pre cmp
++ lewleak_core
 ccmp cmp 0 2f
 
 .save v(vmem) i(vforce)

@@ -19,6 +19,20 @@ rcode0 code_s code0 1k noisy=0
 rcode1 code_s code1 1k noisy=0
 rcode2 code_s code2 1k noisy=0
 
+* trim at the default code
+vtrim0 trim0_s 0 {vdd}
+rtrim0 trim0_s trim0 1k noisy=0
+vtrim1 trim1_s 0 {vdd}
+rtrim1 trim1_s trim1 1k noisy=0
+vtrim2 trim2_s 0 0
+rtrim2 trim2_s trim2 1k noisy=0
+vtrim3 trim3_s 0 {vdd}
+rtrim3 trim3_s trim3 1k noisy=0
+vtrim4 trim4_s 0 {vdd}
+rtrim4 trim4_s trim4 1k noisy=0
+vtrim5 trim5_s 0 0
+rtrim5 trim5_s trim5 1k noisy=0
+
 * both inputs at rest + 100 mV
 * vmem is held through 20 kohm against the leak's 4 Mohm, which shunts the leak's own noise
 * current 200-fold, so the membrane's noise stays out of this figure.
@@ -31,7 +45,8 @@ rth ths vth 1k noisy=0
 vclk clks 0 {vdd}
 rclk clks clk 50 noisy=0
 
-xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 ib_srv ib_pre cmp lewleak_core
+xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 ib_srv ib_pre cmp
++ lewleak_core
 xff q qn clk cmp rstb vdd vss sg13g2_dfrbp_1
 vrst rsts 0 0
 rrst rsts rstb 1k noisy=0

@@ -8,7 +8,8 @@ vss vss 0 0
 iref vdd iref dc 1u
 xmirror vdd vss iref ib_in ib_srv ib_pre lewleak_mirror
 xinput vdd vss in ib_in vmem vrest lewleak_input
-xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 ib_srv ib_pre cmp lewleak_core
+xcore vdd vss vmem vrest vtop vth clk code0 code1 code2 trim0 trim1 trim2 trim3 trim4 trim5 ib_srv ib_pre cmp
++ lewleak_core
 xreset vdd vss mem_rst vmem vrest lewleak_reset
 
 vrest_src vrest_s 0 0.2
@@ -31,6 +32,20 @@ vcode code_s 0 0
 rcode0 code_s code0 1k noisy=0
 rcode1 code_s code1 1k noisy=0
 rcode2 code_s code2 1k noisy=0
+
+* trim at the default code
+vtrim0 trim0_s 0 {vdd}
+rtrim0 trim0_s trim0 1k noisy=0
+vtrim1 trim1_s 0 {vdd}
+rtrim1 trim1_s trim1 1k noisy=0
+vtrim2 trim2_s 0 0
+rtrim2 trim2_s trim2 1k noisy=0
+vtrim3 trim3_s 0 {vdd}
+rtrim3 trim3_s trim3 1k noisy=0
+vtrim4 trim4_s 0 {vdd}
+rtrim4 trim4_s trim4 1k noisy=0
+vtrim5 trim5_s 0 0
+rtrim5 trim5_s trim5 1k noisy=0
 
 * wiring between the blocks, as estimated in the neuron
 cwvmem vmem vss 15f

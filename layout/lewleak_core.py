@@ -13,7 +13,8 @@ LAYER = {
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal4.text": (50, 25), "Metal4.pin": (50, 2),
 }
-PORTS = "vdd vss vmem vrest vtop vth clk code0 code1 code2 ib_srv ib_pre cmp".split()
+TRIM_PORTS = [f"trim{k}" for k in range(6)]
+PORTS = "vdd vss vmem vrest vtop vth clk code0 code1 code2".split() + TRIM_PORTS + "ib_srv ib_pre cmp".split()
 
 JOG = 0.26
 TRACK = 0.3
@@ -68,7 +69,7 @@ def microns(value):
 
 SIZES = {}
 for block in ("lewleak_core", "lewleak_leak_unit", "lewleak_leak_array", "lewleak_replica", "lewleak_preamp",
-              "lewleak_latch"):
+              "lewleak_latch", "lewleak_trim"):
     SIZES[block] = read_sizes(f"circuits/{block}.sp")
 
 
@@ -488,6 +489,24 @@ for k in range(3):
     buffers += [("sg13g2_inv_1", {"A": f"code{k}", "Y": f"n{k}"}), ("sg13g2_inv_1", {"A": f"n{k}", "Y": f"e{k}"})]
 stdcells(row, *buffers)
 
+
+def trim_rows(x):
+    """The trim's switches in a row, each drain under the tab of its segment in the row of taps above."""
+    switches = new_row("trim_switches")
+    taps = new_row("trim_taps")
+    for k in range(6):
+        values = size("lewleak_trim", f"xc{k}")
+        switches.x = x + 0.6 - 0.66
+        mos(switches, "nmos", f"t{k}", f"trim{k}", "vrest", **sized("lewleak_trim", f"xs{k}"))
+        ptap(switches)
+        cap(taps, x, "vmem", f"t{k}", values["w"], values["l"])
+        taps.x = x + 0.6
+        ptap(taps)
+        x += microns(values["w"]) + 3.2
+
+
+trim_rows(SLOT)
+
 for row in rows:
     row.finish()
 
@@ -505,7 +524,7 @@ for n, row in enumerate(rows):
 # supply, reference and digital ports run beside the rows, vss and vrest next to the analog side;
 # every other net gets a local trunk near its own jogs where Metal4 is free, so it stays short
 LEFT = ["vss", "vrest", "vth", "vtop"]
-RIGHT = ["clk", "code0", "code1", "code2", "cmp", "ib_pre", "ib_srv", "vdd"]
+RIGHT = ["clk", "code0", "code1", "code2", *TRIM_PORTS, "cmp", "ib_pre", "ib_srv", "vdd"]
 left = min(row.cell.dbbox().left for row in rows) - 1.5
 right = max(row.cell.dbbox().right for row in rows) + 1.5
 spread = {net: [n for n, channel in enumerate(channels) if net in channel] for net in set().union(*channels)}

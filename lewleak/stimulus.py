@@ -7,6 +7,11 @@ CLOCK_PERIOD = 20e-9
 RESET_GATE = "reset_gate"
 EDGE = 1e-9
 
+# the trim code that gives the first release's 2.03 pF on the extracted core, at which every
+# bench runs unless it trims
+TRIM_BITS = 6
+DEFAULT_TRIM = 27
+
 
 def supplies(ramp=None, segments=1):
     """Supply, reference current, rest and top voltages; ramp starts vdd from zero.
@@ -50,6 +55,17 @@ def code(units):
     for bit in range(3):
         level = "{vdd}" if word >> bit & 1 else "0"
         lines.append("vcode%d code%d_s 0 %s\nrcode%d code%d_s code%d 1k" % (bit, bit, level, bit, bit, bit))
+    return "\n".join(lines)
+
+
+def trim(word=DEFAULT_TRIM):
+    """Static trim inputs, through 1 kohm like the code bits."""
+    if not 0 <= word < 1 << TRIM_BITS:
+        raise ValueError("trim code %r is not a %d-bit word" % (word, TRIM_BITS))
+    lines = []
+    for bit in range(TRIM_BITS):
+        level = "{vdd}" if word >> bit & 1 else "0"
+        lines.append("vtrim%d trim%d_s 0 %s\nrtrim%d trim%d_s trim%d 1k" % (bit, bit, level, bit, bit, bit))
     return "\n".join(lines)
 
 
@@ -108,8 +124,11 @@ def spike_load():
     return "xspike_load spike_n spike vdd vss sg13g2_inv_1"
 
 
-def neuron(name="xneuron"):
-    return "%s vdd vss iref vrest vtop vth clk in code0 code1 code2 rst_n spike lewleak_neuron" % name
+def neuron(name="xneuron", trim_word=DEFAULT_TRIM):
+    """The neuron's instance, with its trim inputs."""
+    trims = " ".join("trim%d" % bit for bit in range(TRIM_BITS))
+    instance = "%s vdd vss iref vrest vtop vth clk in code0 code1 code2 %s rst_n spike lewleak_neuron" % (name, trims)
+    return trim(trim_word) + "\n" + instance
 
 
 def reset_switch_open():
@@ -122,7 +141,7 @@ def reset_switch_open():
 IDLE_THRESHOLD = 0.15
 
 
-def idle_neuron(units, ramp=None, segments=1):
+def idle_neuron(units, ramp=None, segments=1, trim_word=DEFAULT_TRIM):
     """The neuron held in reset with no input and the clock stopped, code n = units.
 
     In reset the logic holds mem_rst high, which would short the membrane to rest, so a bench of
@@ -136,7 +155,7 @@ def idle_neuron(units, ramp=None, segments=1):
         reset(release=None),
         pulses(rate=None),
         spike_load(),
-        neuron(),
+        neuron(trim_word=trim_word),
     ])
 
 

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -73,3 +74,25 @@ def test_pulse_list_draws_each_pulse_with_edges():
         stimulus.pulse_list([200e-9, 215e-9])
     with pytest.raises(ValueError):
         stimulus.pulse_list([])
+
+
+def test_trim_sets_each_bit_of_its_word():
+    text = stimulus.trim(0b100101)
+    levels = re.findall(r"^vtrim(\d) trim\d_s 0 (\S+)$", text, re.M)
+    assert levels == [("0", "{vdd}"), ("1", "0"), ("2", "{vdd}"), ("3", "0"), ("4", "0"), ("5", "{vdd}")]
+    assert text.count(" 1k") == stimulus.TRIM_BITS
+    for word in (-1, 1 << stimulus.TRIM_BITS):
+        with pytest.raises(ValueError):
+            stimulus.trim(word)
+
+
+def test_neuron_carries_the_default_trim():
+    assert stimulus.neuron().startswith(stimulus.trim(stimulus.DEFAULT_TRIM))
+    assert stimulus.trim(5) in stimulus.idle_neuron(1, trim_word=5)
+
+
+@pytest.mark.parametrize("deck", ["core_leak", "comparator_decide", "comparator_offset", "noise_comparator",
+                                  "noise_membrane"])
+def test_core_decks_hold_the_default_trim(deck):
+    text = (Path(__file__).resolve().parents[1] / "benches" / (deck + ".sp")).read_text()
+    assert stimulus.trim() in text.replace(" noisy=0", "")
