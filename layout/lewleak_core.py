@@ -463,7 +463,7 @@ cap(units[19], 3.0, "vg", "mid", size("lewleak_replica", "xcz")["w"], size("lewl
 
 # array switches in slots, each dummy switch's drain under the tab of its dummy cap
 # the dummy nodes stay a few um long, because their capacitance while the unit is on takes from tau(1)/tau(8)
-SLOT, SLOT_PITCH = 2.0, 8.8
+SLOT, SLOT_PITCH = 2.0, 9.6
 row = new_row("array_nmos")
 gate_switches = [[], ["xt0n", "xd0"], ["xt1n", "xd1"], ["xt2n", "xd2"], [], [], []]
 for k, code in enumerate((0, 1, 1, 2, 2, 2, 2), start=1):
@@ -491,15 +491,19 @@ stdcells(row, *buffers)
 
 
 def trim_rows(x):
-    """The trim's switches in a row, each drain under the tab of its segment in the row of taps above."""
+    """The trim's inverters and switches in rows, each plate's switches under the tab of its segment."""
+    inverters = new_row("trim_cells")
     switches = new_row("trim_switches")
     taps = new_row("trim_taps")
     for k in range(6):
         values = size("lewleak_trim", f"xc{k}")
+        inverters.x = x - 1.0
+        stdcells(inverters, ("sg13g2_inv_1", {"A": f"trim{k}", "Y": f"trim_n{k}"}))
         switches.x = x + 0.6 - 0.66
-        mos(switches, "nmos", f"t{k}", f"trim{k}", "vrest", **sized("lewleak_trim", f"xs{k}"))
+        mos(switches, "nmos", f"trim_t{k}", f"trim{k}", "vrest", **sized("lewleak_trim", f"xs{k}"))
+        mos(switches, "nmos", f"trim_t{k}", f"trim_n{k}", "vmem", **sized("lewleak_trim", f"xb{k}"))
         ptap(switches)
-        cap(taps, x, "vmem", f"t{k}", values["w"], values["l"])
+        cap(taps, x, "vmem", f"trim_t{k}", values["w"], values["l"])
         taps.x = x + 0.6
         ptap(taps)
         x += microns(values["w"]) + 3.2

@@ -10,14 +10,16 @@ TAU_CODE1 = 8e-6
 DRIFT_TEMPERATURES = (-40, -20, 0, 27, 50, 85, 105, 125)
 
 
-def decay(units, temp=None):
+def decay(units, temp=None, trim_word=stimulus.DEFAULT_TRIM):
     """Release vmem from rest + 100 mV; fit tau with a free asymptote. Returns (tau, v_inf)."""
     tau = TAU_CODE1 / units
     name = "decay%d" % units if temp is None else "decay%d_%+d" % (units, temp)
+    if trim_word != stimulus.DEFAULT_TRIM:
+        name += "_trim%d" % trim_word
     # With the clock at rest the latch evaluates throughout. The idle threshold lies above the
     # decay's start, so the latch decides at once and stays quiet; the node shunt is kept because
     # the off devices at -40 C leave nodes with almost no conductance.
-    body = stimulus.idle_neuron(units) + "\n.option " + spice.NODE_SHUNT + """
+    body = stimulus.idle_neuron(units, trim_word=trim_word) + "\n.option " + spice.NODE_SHUNT + """
 .ic v(xneuron.vmem)=%g
 .control
 set wr_singlescale
@@ -35,9 +37,9 @@ wrdata %s.dat v(xneuron.vmem)
     return fitted, v_inf
 
 
-def capacitance(units, name, frequency=1e4):
+def capacitance(units, name, frequency=1e4, trim_word=stimulus.DEFAULT_TRIM):
     """Membrane capacitance of the idle neuron from the imaginary part of its admittance at vmem."""
-    body = stimulus.idle_neuron(units) + """
+    body = stimulus.idle_neuron(units, trim_word=trim_word) + """
 iprobe 0 xneuron.vmem dc 0 ac 1
 .control
 set wr_singlescale

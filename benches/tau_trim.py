@@ -1,0 +1,110 @@
+"""tau_trim: the membrane trim chosen as a tester would at 27 C, then every code at the chosen trim."""
+
+from pathlib import Path
+
+from lewleak import measure, membrane, spice, stimulus
+
+TRIM_TEMPERATURE = 27
+TOP_TRIM = (1 << stimulus.TRIM_BITS) - 1
+
+# the membrane that no trim bit switches, in trim steps, from cmem at trim 0 and 63 on the
+# extracted core at tt
+FIXED_STEPS = 81.3
+
+# window of the trimmed tau(1), and the bound of tau(8)
+LOW, HIGH = 8.0e-6, 8.3e-6
+TAU_CODE8_MAX = 1.0e-6
+
+TRIM = Path(__file__).resolve().parents[1] / "circuits" / "lewleak_trim.sp"
+
+
+def aim(tau_code1, tau_code8):
+    """tau(1) halfway between 8 us and the lower of 8.3 us and the code-8 bound times tau(1)/tau(8)."""
+    return (LOW + min(HIGH, TAU_CODE8_MAX * tau_code1 / tau_code8)) / 2
+
+
+def pick(tau, word, target):
+    """The trim that scales tau, measured at word, to target, with C in proportion to FIXED_STEPS + code."""
+    wanted = (FIXED_STEPS + word) * target / tau - FIXED_STEPS
+    return min(max(int(round(wanted)), 0), TOP_TRIM)
+
+
+def search():
+    """Trim at 27 C: tau(1) and tau(8) at the default code, a pick, and one step either way if it helps.
+
+    Returns (untrimmed taus, chosen code, tau(1) at 27 C at that code).
+    """
+    untrimmed = {units: membrane.decay(units, TRIM_TEMPERATURE)[0] for units in (1, 8)}
+    target = aim(untrimmed[1], untrimmed[8])
+    word = pick(untrimmed[1], stimulus.DEFAULT_TRIM, target)
+    trimmed = membrane.decay(1, TRIM_TEMPERATURE, word)[0]
+
+    step = trimmed / (FIXED_STEPS + word)
+    if abs(trimmed - target) > step / 2:
+        other = word + (1 if trimmed < target else -1)
+        if 0 <= other <= TOP_TRIM:
+            corrected = membrane.decay(1, TRIM_TEMPERATURE, other)[0]
+            if abs(corrected - target) < abs(trimmed - target):
+                word, trimmed = other, corrected
+    return untrimmed, word, trimmed
+
+
+def trim_leak():
+    """Worst current that the trim draws from vmem, 100 mV above rest, at trim 0, default and 63.
+
+    Taken on the trim's schematic, because the extracted core holds it flat and extraction adds
+    only capacitance, which carries no dc current.
+    """
+    lines = []
+    for word in (0, stimulus.DEFAULT_TRIM, TOP_TRIM):
+        for bit in range(stimulus.TRIM_BITS):
+            lines.append("alter vtrim%d dc = %s" % (bit, spice.corner()["vdd"] if word >> bit & 1 else 0))
+        lines.append("op\nlet leak = -vforce#branch\necho \"leak%d = $&leak\"" % word)
+    # a schematic netlist of the core holds the trim already
+    cells = spice.corner()["netlist"].read_text()
+    include = "" if ".subckt lewleak_trim " in cells.lower() else ".include %s" % TRIM
+    body = "\n".join([
+        include,
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vrest vrest 0 %g" % stimulus.V_REST,
+        "vforce vmem 0 %g" % (stimulus.V_REST + membrane.STEP),
+        stimulus.trim(),
+        "xtrim vdd vss vmem vrest trim0 trim1 trim2 trim3 trim4 trim5 lewleak_trim",
+        ".control",
+        *lines,
+        ".endc",
+    ])
+    log = spice.run("trim_leak", body, top=False)
+    return max(abs(spice.value(log, "leak%d" % word)) for word in (0, stimulus.DEFAULT_TRIM, TOP_TRIM))
+
+
+def main():
+    untrimmed, word, searched = search()
+
+    taus = {}
+    at_trim_temperature = spice.corner()["temp"] == TRIM_TEMPERATURE
+    for units in range(1, 9):
+        if units == 1 and at_trim_temperature:
+            taus[1] = searched
+        else:
+            taus[units] = membrane.decay(units, trim_word=word)[0]
+
+    spice.report(
+        trim_code=word,
+        cmem_pf=membrane.capacitance(1, "cmem_trim", trim_word=word) * 1e12,
+        untrimmed_tau_code1_us=untrimmed[1] * 1e6,
+        untrimmed_tau_code8_us=untrimmed[8] * 1e6,
+        search_tau_code1_us=searched * 1e6,
+        tau_code1_us=taus[1] * 1e6,
+        tau_code8_us=taus[8] * 1e6,
+        tau_ratio=taus[1] / taus[8],
+        code_error_pct=100 * measure.code_error(taus),
+        trim_leak_pa=trim_leak() * 1e12,
+    )
+    for n in range(2, 8):
+        print("tau_code%d_us = %.6g" % (n, taus[n] * 1e6))
+
+
+if __name__ == "__main__":
+    spice.bench("tau_trim", main)
