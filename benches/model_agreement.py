@@ -23,7 +23,7 @@ def main():
         stimulus.reset(release=characterise.RELEASE),
         stimulus.pulse_list(starts),
         stimulus.spike_load(),
-        stimulus.neuron(),
+        stimulus.neuron(trim_word=characterise.TRIM),
     ]) + """
 .control
 set wr_singlescale

@@ -29,21 +29,37 @@ def pick(tau, word, target):
     return min(max(int(round(wanted)), 0), TOP_TRIM)
 
 
-def search():
+class Decays:
+    """Fitted tau by code, trim and temperature, each decay simulated once."""
+
+    def __init__(self):
+        self.found = {}
+
+    def __call__(self, units, word, temp=None):
+        # the corner's own temperature is passed as None, so that its runs keep their plain names
+        if temp == spice.corner()["temp"]:
+            temp = None
+        key = (units, word, temp)
+        if key not in self.found:
+            self.found[key] = membrane.decay(units, temp, word)[0]
+        return self.found[key]
+
+
+def search(tau):
     """Trim at 27 C: tau(1) and tau(8) at the default code, a pick, and one step either way if it helps.
 
     Returns (untrimmed taus, chosen code, tau(1) at 27 C at that code).
     """
-    untrimmed = {units: membrane.decay(units, TRIM_TEMPERATURE)[0] for units in (1, 8)}
+    untrimmed = {units: tau(units, stimulus.DEFAULT_TRIM, TRIM_TEMPERATURE) for units in (1, 8)}
     target = aim(untrimmed[1], untrimmed[8])
     word = pick(untrimmed[1], stimulus.DEFAULT_TRIM, target)
-    trimmed = membrane.decay(1, TRIM_TEMPERATURE, word)[0]
+    trimmed = tau(1, word, TRIM_TEMPERATURE)
 
     step = trimmed / (FIXED_STEPS + word)
     if abs(trimmed - target) > step / 2:
         other = word + (1 if trimmed < target else -1)
         if 0 <= other <= TOP_TRIM:
-            corrected = membrane.decay(1, TRIM_TEMPERATURE, other)[0]
+            corrected = tau(1, other, TRIM_TEMPERATURE)
             if abs(corrected - target) < abs(trimmed - target):
                 word, trimmed = other, corrected
     return untrimmed, word, trimmed
@@ -80,15 +96,9 @@ def trim_leak():
 
 
 def main():
-    untrimmed, word, searched = search()
-
-    taus = {}
-    at_trim_temperature = spice.corner()["temp"] == TRIM_TEMPERATURE
-    for units in range(1, 9):
-        if units == 1 and at_trim_temperature:
-            taus[1] = searched
-        else:
-            taus[units] = membrane.decay(units, trim_word=word)[0]
+    tau = Decays()
+    untrimmed, word, searched = search(tau)
+    taus = {units: tau(units, word) for units in range(1, 9)}
 
     spice.report(
         trim_code=word,

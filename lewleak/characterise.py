@@ -15,6 +15,9 @@ from lewleak import measure, membrane, model, spice, stimulus
 UNITS = 3
 THRESHOLD = 0.023
 
+# the model is fitted at the default trim, where the capacitance of the first release is kept
+TRIM = stimulus.DEFAULT_TRIM
+
 # the span of the conductance table, and the point at which it is printed
 SPAN = 0.1
 G_POINT = 0.05
@@ -33,7 +36,7 @@ ATTEMPTS = ((0.5e-9, "method=trap reltol=1e-4"), spice.CLOCKED_ATTEMPTS[1])
 
 def leak(units):
     """Conductance table over 0 to SPAN above rest, and the current into vmem at rest."""
-    body = stimulus.idle_neuron(units) + "\nvforce xneuron.vmem 0 dc %g" % stimulus.V_REST + """
+    body = stimulus.idle_neuron(units, trim_word=TRIM) + "\nvforce xneuron.vmem 0 dc %g" % stimulus.V_REST + """
 .control
 set wr_singlescale
 set wr_vecnames
@@ -64,7 +67,7 @@ def charge(units, above_rest, pulses=4, period=100e-9, delay=200e-9):
         stimulus.reset(release=None),
         stimulus.pulses(rate=1 / period, delay=delay),
         stimulus.spike_load(),
-        stimulus.neuron(),
+        stimulus.neuron(trim_word=TRIM),
         "vforce force_s 0 dc %g" % (stimulus.V_REST + above_rest),
         "rforce force_s xneuron.vmem 1",
     ]) + """
@@ -104,7 +107,7 @@ def comparator_and_reset(units, threshold):
         stimulus.reset(release=RELEASE),
         stimulus.pulses(rate=None),
         stimulus.spike_load(),
-        stimulus.neuron(),
+        stimulus.neuron(trim_word=TRIM),
         "vramp ramp_s 0 pwl(0 %g %g %g %g %g %g %g)" % (low, RAMP_START, low, RAMP_START + RAMP_TIME, high,
                                                     RAMP_START + RAMP_TIME + 10e-9, low - RAMP_HALF),
         "rramp ramp_s xneuron.vmem 20k",
@@ -140,7 +143,7 @@ wrdata model_trip.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) v(vth) v(vrest
 
 def parameters(units, threshold):
     """Every parameter of the model at code n = units; returns (parameters, clocked run)."""
-    farads = membrane.capacitance(units, "model_cmem")
+    farads = membrane.capacitance(units, "model_cmem", trim_word=TRIM)
     above, conductance, offset = leak(units)
     coulombs = charge(units, threshold / 2)
     trip, dead, run = comparator_and_reset(units, threshold)
