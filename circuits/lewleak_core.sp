@@ -16,7 +16,7 @@ xcd vg vss cap_cmim w=40u l=40u
 
 * membrane, sized on the extracted core so that tau(1) and tau(8) clear their bounds by the same
 * margin, because the wiring of vmem is known only after extraction
-xcmem vmem vss cap_cmim w=21.82u l=21.82u
+xcmem vmem vss cap_cmim w=22.01u l=22.01u
 xtrim vdd vss vmem vrest trim0 trim1 trim2 trim3 trim4 trim5 lewleak_trim
 
 xcmp vdd vss vmem vth clk ib_pre cmp lewleak_comparator

@@ -32,13 +32,13 @@ xu7 vmem g2 vrest vss lewleak_leak_unit
 
 * dummies, each stands in for the channel charge of one unit while it is off
 * cap_cmim rather than mos: a mos dummy would tunnel nA into vmem
-xc1 vmem p1 cap_cmim w=6.25u l=6.25u
-xc2 vmem p2 cap_cmim w=6.25u l=6.25u
-xc3 vmem p3 cap_cmim w=6.25u l=6.25u
-xc4 vmem p4 cap_cmim w=6.25u l=6.25u
-xc5 vmem p5 cap_cmim w=6.25u l=6.25u
-xc6 vmem p6 cap_cmim w=6.25u l=6.25u
-xc7 vmem p7 cap_cmim w=6.25u l=6.25u
+xc1 vmem p1 cap_cmim w=6.15u l=6.15u
+xc2 vmem p2 cap_cmim w=6.15u l=6.15u
+xc3 vmem p3 cap_cmim w=6.15u l=6.15u
+xc4 vmem p4 cap_cmim w=6.15u l=6.15u
+xc5 vmem p5 cap_cmim w=6.15u l=6.15u
+xc6 vmem p6 cap_cmim w=6.15u l=6.15u
+xc7 vmem p7 cap_cmim w=6.15u l=6.15u
 xs1 p1 n0 vrest vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xs2 p2 n1 vrest vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xs3 p3 n1 vrest vss sg13_lv_nmos w=0.3u l=0.13u ng=1
