@@ -9,7 +9,7 @@ TOP_TRIM = (1 << stimulus.TRIM_BITS) - 1
 
 # the membrane that no trim bit switches, in trim steps, from cmem at trim 0 and 63 on the
 # extracted core at tt
-FIXED_STEPS = 81.3
+FIXED_STEPS = 80.9
 
 # window of the trimmed tau(1), and the bound of tau(8)
 LOW, HIGH = 8.0e-6, 8.3e-6

@@ -25,8 +25,36 @@ there. With the 5.6 um dummies and the trim in place, tau_codes at the default t
 τ(1)/τ(8) = 8.15 at tt. Dummies of 5.92 um (about 40 fF more in all) raised it to 8.32 at tt but
 only to 8.09 at fast_hot, where C(1) − C(8) at 10 kHz was 28 fF against 76 fF at tt.
 
-The dummies are now 6.25 um square (about 59.5 fF each, 81 fF more than the first release in all).
-tau_codes at the default trim gives τ(1)/τ(8) = 8.51 and a code error of 6.0 % at tt, and 8.27
-at fast_hot. At trim 63 at fast_hot, C(1) − C(8) is 67.5 fF on 2.41 pF, a ratio of about 8.22
-against the 8.14 that one step and 1 % need there. The membrane cap_cmim shrank with each change,
-so that the default trim keeps 2.03 pF at tt.
+Dummies of 6.25 um (about 59.5 fF each) gave 8.27 at fast_hot, but tau_trim then missed the code
+error at slow_cold with 10.4 % (τ(1)/τ(8) = 8.93 at trim 10). The cold die is trimmed to a small C
+(1.85 pF), and at −40 °C the units take less channel charge than at tt, so the same excess weighs
+more there. From the three corners, the code error grows by about 1.5 % a unit at slow_cold,
+0.86 % at tt and 0.36 % at fast_hot, which puts each unit's channel share near 32, 42 and 51 fF.
+The cold code error then bounds each dummy at about 58.4 fF and the hot ratio at trim 63 needs
+at least about 57 fF, so only a narrow band meets both.
+
+The dummies are now 6.15 um square (about 57.7 fF each), and C_mem is 22.01 um square, which keeps
+2.03 pF at the default trim at tt.
+
+.. list-table:: tau_trim at the three corners, dummies 6.15 um (signoff sim, --samples 0)
+   :header-rows: 1
+
+   * - Corner
+     - Trim
+     - τ(1)/τ(8)
+     - Code error
+   * - tt
+     - 27
+     - 8.45
+     - 5.3 %
+   * - slow_cold
+     - 10
+     - 8.84
+     - 9.5 %
+   * - fast_hot
+     - 50
+     - 8.16
+     - 1.9 %
+
+Both ends hold with little to spare. A dummy whose charge follows the units' channel over
+temperature would widen the band, but a mos dummy would tunnel nA into vmem.
