@@ -9,7 +9,7 @@ def main():
     word = stimulus.DEFAULT_TRIM
     # the largest membrane, where the trim's switches add most
     if sys.argv[1:] == ["top_trim"]:
-        word = (1 << stimulus.TRIM_BITS) - 1
+        word = membrane.TOP_TRIM
     elif sys.argv[1:]:
         raise ValueError("unknown arguments %s" % " ".join(sys.argv[1:]))
     worst = 0.0

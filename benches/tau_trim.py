@@ -5,28 +5,8 @@ from pathlib import Path
 from lewleak import measure, membrane, spice, stimulus
 
 TRIM_TEMPERATURE = 27
-TOP_TRIM = (1 << stimulus.TRIM_BITS) - 1
-
-# the membrane that no trim bit switches, in trim steps, from cmem at trim 0 and 63 on the
-# extracted core at tt
-FIXED_STEPS = 80.9
-
-# window of the trimmed tau(1), and the bound of tau(8)
-LOW, HIGH = 8.0e-6, 8.3e-6
-TAU_CODE8_MAX = 1.0e-6
 
 TRIM = Path(__file__).resolve().parents[1] / "circuits" / "lewleak_trim.sp"
-
-
-def aim(tau_code1, tau_code8):
-    """tau(1) halfway between 8 us and the lower of 8.3 us and the code-8 bound times tau(1)/tau(8)."""
-    return (LOW + min(HIGH, TAU_CODE8_MAX * tau_code1 / tau_code8)) / 2
-
-
-def pick(tau, word, target):
-    """The trim that scales tau, measured at word, to target, with C in proportion to FIXED_STEPS + code."""
-    wanted = (FIXED_STEPS + word) * target / tau - FIXED_STEPS
-    return min(max(int(round(wanted)), 0), TOP_TRIM)
 
 
 class Decays:
@@ -51,14 +31,14 @@ def search(tau):
     Returns (untrimmed taus, chosen code, tau(1) at 27 C at that code).
     """
     untrimmed = {units: tau(units, stimulus.DEFAULT_TRIM, TRIM_TEMPERATURE) for units in (1, 8)}
-    target = aim(untrimmed[1], untrimmed[8])
-    word = pick(untrimmed[1], stimulus.DEFAULT_TRIM, target)
+    target = membrane.trim_aim(untrimmed[1], untrimmed[8])
+    word = membrane.trim_pick(untrimmed[1], stimulus.DEFAULT_TRIM, target)
     trimmed = tau(1, word, TRIM_TEMPERATURE)
 
-    step = trimmed / (FIXED_STEPS + word)
+    step = trimmed / (membrane.TRIM_FIXED_STEPS + word)
     if abs(trimmed - target) > step / 2:
         other = word + (1 if trimmed < target else -1)
-        if 0 <= other <= TOP_TRIM:
+        if 0 <= other <= membrane.TOP_TRIM:
             corrected = tau(1, other, TRIM_TEMPERATURE)
             if abs(corrected - target) < abs(trimmed - target):
                 word, trimmed = other, corrected
@@ -71,8 +51,9 @@ def trim_leak():
     Taken on the trim's schematic, because the extracted core holds it flat and extraction adds
     only capacitance, which carries no dc current.
     """
+    words = (0, stimulus.DEFAULT_TRIM, membrane.TOP_TRIM)
     lines = []
-    for word in (0, stimulus.DEFAULT_TRIM, TOP_TRIM):
+    for word in words:
         for bit in range(stimulus.TRIM_BITS):
             lines.append("alter vtrim%d dc = %s" % (bit, spice.corner()["vdd"] if word >> bit & 1 else 0))
         lines.append("op\nlet leak = -vforce#branch\necho \"leak%d = $&leak\"" % word)
@@ -92,7 +73,7 @@ def trim_leak():
         ".endc",
     ])
     log = spice.run("trim_leak", body, top=False)
-    return max(abs(spice.value(log, "leak%d" % word)) for word in (0, stimulus.DEFAULT_TRIM, TOP_TRIM))
+    return max(abs(spice.value(log, "leak%d" % word)) for word in words)
 
 
 def main():

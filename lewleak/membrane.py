@@ -6,6 +6,16 @@ from lewleak import measure, spice, stimulus
 
 STEP = 0.1
 TAU_CODE1 = 8e-6
+
+# the membrane that no trim bit switches, in trim steps, from cmem at trim 0 and 63 on the
+# extracted core at tt
+TRIM_FIXED_STEPS = 80.9
+TOP_TRIM = (1 << stimulus.TRIM_BITS) - 1
+
+# window of the trimmed tau(1), and the bound of tau(8)
+TRIM_LOW, TRIM_HIGH = 8.0e-6, 8.3e-6
+TAU_CODE8_MAX = 1.0e-6
+
 # tau_drift's temperatures, close enough that a bump in the curve shows
 DRIFT_TEMPERATURES = (-40, -20, 0, 27, 50, 85, 105, 125)
 
@@ -57,3 +67,14 @@ wrdata %s.dat yi
     if not farads > 0:
         raise ValueError("membrane admittance is not capacitive")
     return farads
+
+
+def trim_aim(tau_code1, tau_code8):
+    """tau(1) halfway between 8 us and the lower of 8.3 us and the code-8 bound times tau(1)/tau(8)."""
+    return (TRIM_LOW + min(TRIM_HIGH, TAU_CODE8_MAX * tau_code1 / tau_code8)) / 2
+
+
+def trim_pick(tau, word, target):
+    """The trim that scales tau, measured at word, to target, with C in proportion to the fixed steps + code."""
+    wanted = (TRIM_FIXED_STEPS + word) * target / tau - TRIM_FIXED_STEPS
+    return min(max(int(round(wanted)), 0), TOP_TRIM)

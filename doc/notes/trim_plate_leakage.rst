@@ -12,4 +12,6 @@ to about 350 pA with six segments clear, against the 50 pA budget. Two switches 
 A clear segment's plate is now held on vmem by a second NMOS, driven from the bit through a kit
 inverter. Both plates of a clear segment then sit on vmem, so it carries no charge, and each off
 device has only vmem − vrest across it. Its leakage is a conductance of under 0.1 nS beside the
-250 nS of one leak unit, and no node of the trim floats.
+250 nS of one leak unit, and no node of the trim floats. tau_trim prints the current that the trim
+draws from vmem held 100 mV above rest: 34.8 pA at fast_hot, 4.4 pA at tt and 0.27 pA at
+slow_cold (signoff sim of tau_trim at the three corners).
