@@ -186,11 +186,42 @@ high-resistance passives is held as the own row leak_spread_fast_cold.
 Time constant over mismatch
 ---------------------------
 
-The 30-sample runs of tau_codes at tt now belong to the sign-off (own rows tau_code1_mismatch and
-tau_code_error_mismatch), with the split of τ(1)'s spread into the servo's lock error and the
-code-1 unit's ratio in doc/notes/servo_offset_mismatch.rst. An earlier run of 10 samples on the
-schematic, before the servo pair was resized, gave σ(τ(1)) of 5.5 % and code errors of 1.1 to
-3.9 %.
+The 30-sample runs at tt belong to the sign-off through tau_trim, which trims each sample at
+27 °C before it measures the eight codes (own rows tau_code1_mismatch, tau_code_error_mismatch,
+trim_tau_code1_mismatch and trim_tau_code8_mismatch). The split of the untrimmed τ(1)'s spread into
+the servo's lock error and the code-1 unit's ratio is in doc/notes/servo_offset_mismatch.rst. No
+sample misses a row.
+
+.. list-table:: tau_trim at tt over the configuration's 30 samples (signoff sim, --samples 30)
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Worst sample
+   * - τ(1) untrimmed
+     - 7.621 us
+     - 8.554 us
+     - σ/mean 2.76 %
+   * - trim code
+     - 22
+     - 34
+     -
+   * - τ(1) after trim
+     - 8.077 us
+     - 8.188 us
+     - 6
+   * - τ(8) after trim
+     - 0.949 us
+     - 0.988 us
+     - 6
+   * - code error after trim
+     - 2.16 %
+     - 6.64 %
+     - 8
+
+An earlier run of 10 samples on the schematic, before the servo pair was resized and before the
+trim, gave σ(τ(1)) of 5.5 % and code errors of 1.1 to 3.9 %.
 
 CI time
 -------
