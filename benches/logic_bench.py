@@ -9,6 +9,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "lewleak_ctrl.sv"
+# the kit's model of its clock-gating cell, read as a library so that only that cell is elaborated
+CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 
 # testbench file, top module and the figures that it must print
 TESTBENCHES = [
@@ -53,11 +55,26 @@ def run(command, log):
     return result.stdout
 
 
+def cell_models():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    models = [pathlib.Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog" / name
+              for name in CELL_MODELS]
+    missing = [str(model) for model in models if not model.is_file()]
+    if missing:
+        raise BenchError("missing cell models: " + ", ".join(missing))
+    return models
+
+
 def simulate(source, top, names, out_dir):
     # the testbench goes first, so that its timescale also covers the design
     image = out_dir / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", top, str(source), str(DESIGN)],
-        out_dir / f"{top}.compile.log")
+    libraries = []
+    for model in cell_models():
+        libraries += ["-l", str(model)]
+    run(["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", top, str(source), str(DESIGN)]
+        + libraries, out_dir / f"{top}.compile.log")
     output = run(["vvp", "-n", str(image)], out_dir / f"{top}.log")
     for line in output.splitlines():
         if line.startswith(SHOWN):

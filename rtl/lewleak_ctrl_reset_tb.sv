@@ -37,6 +37,8 @@ module lewleak_ctrl_reset_tb;
     check("spike register", dut.spike, where);
     check("mem_rst register", dut.mem_rst, where);
     check("fire", dut.fire, where);
+    check("synchroniser", dut.release_sync, where);
+    check("clock enable", dut.clock_enable, where);
   endtask
 
   task automatic clock(int count, string where);
@@ -58,8 +60,8 @@ module lewleak_ctrl_reset_tb;
     clock(2, "in reset, cmp high");
     cmp = 1'bx;
 
-    // cmp is ignored at the first two rising edges after release, so it may still be unknown
-    // there, and must be known only once the second has passed
+    // cmp is ignored for four rising edges after release, so it may still be unknown at the
+    // first; it is known from the second on, to keep the clock gate's enable defined
     #(Period / 4) rst_n = 1'b1;
     #1 check_all("after release");
     clock(1, "first cycle after release, cmp unknown");

@@ -5,6 +5,7 @@ module lewleak_ctrl_tb;
   localparam real Period = 20.0;
   localparam int ResetCycles = 8;
   localparam int QuietCycles = 1;
+  localparam int SyncCycles = 2;
   localparam int RandomCycles = 20000;
   localparam int Seed = 23;
   localparam int ShownFailures = 20;
@@ -32,13 +33,17 @@ module lewleak_ctrl_tb;
 
   // reference model
   // age counts rising edges since the last accepted decision. Reset stands for the last cycle
-  // of a spike's mem_rst: mem_rst falls at the first rising edge after release, and cmp is
-  // ignored at that edge and the next.
+  // of a spike's mem_rst, held for the synchroniser's two edges after release: mem_rst falls at
+  // the third rising edge after release, and cmp is ignored at that edge and the next.
   int age = Idle;
+  int synchronising = 0;
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       age = ResetCycles - 1;
+      synchronising = SyncCycles;
+    end else if (synchronising > 0) begin
+      synchronising = synchronising - 1;
     end else begin
       if (age < Idle)
         age = age + 1;
@@ -143,6 +148,59 @@ module lewleak_ctrl_tb;
     end
   endtask
 
+  // mem_rst may fall only on a rising clock edge with rst_n high
+  realtime last_rise = 0;
+
+  always @(posedge clk)
+    last_rise = $realtime;
+
+  always @(negedge mem_rst) begin
+    checks++;
+    if (rst_n !== 1'b1 || $realtime != last_rise)
+      fail("mem_rst fell off a rising edge or with rst_n low");
+  end
+
+  // release offsets after a rising edge: on it, just after it, mid-high, on the falling edge,
+  // just after that, mid-low and just before the next rising edge
+  real release_offsets[10] = '{0.0, 0.1, 2.5, 5.0, 9.9, 10.0, 10.1, 12.5, 15.0, 19.9};
+
+  int edges_to_release;
+
+  // rising edges after the release until mem_rst falls, spike low throughout
+  task automatic release_at_phase(real offset, logic level);
+    int shortest;
+    edges_to_release = 0;
+    @(negedge clk);
+    cmp <= level;
+    assert_reset($sformatf("before a release %.1f ns after an edge", offset));
+    cycles(3);
+    @(posedge clk);
+    #(offset);
+    rst_n = 1'b1;
+    while (mem_rst === 1'b1 && edges_to_release <= SyncCycles + 3) begin
+      @(posedge clk);
+      edges_to_release++;
+      #1;
+      checks++;
+      if (spike !== 1'b0)
+        fail($sformatf("spike high in the synchroniser's cycles, release %.1f ns after an edge",
+                       offset));
+    end
+
+    // a release on the edge itself may be taken at that edge or the next
+    shortest = offset == 0.0 ? SyncCycles : SyncCycles + 1;
+    checks++;
+    if (edges_to_release < shortest || edges_to_release > SyncCycles + 1)
+      fail($sformatf("mem_rst fell %0d edges after a release %.1f ns after an edge",
+                     edges_to_release, offset));
+    if (level) begin
+      edges_until_spike(ResetCycles);
+      expect_equal($sformatf("edges from mem_rst falling to the first spike, release %.1f ns",
+                             offset), edges_to_spike, QuietCycles + 1);
+    end
+    cmp <= 1'b0;
+  endtask
+
   int random_spikes = 0;
   int random_resets = 0;
 
@@ -227,9 +285,9 @@ module lewleak_ctrl_tb;
     cycles(2);
     #(Period / 4);
     rst_n = 1'b1;
-    edges_until_spike(ResetCycles + QuietCycles + 4);
+    edges_until_spike(SyncCycles + ResetCycles + QuietCycles + 4);
     expect_equal("rising edges from release to the first spike, cmp high", edges_to_spike,
-                 QuietCycles + 2);
+                 SyncCycles + QuietCycles + 2);
     cmp <= 1'b0;
     settle();
 
@@ -248,6 +306,22 @@ module lewleak_ctrl_tb;
     @(negedge clk);
     rst_n = 1'b1;
     settle();
+
+    // release at every phase of the clock, with cmp low and high; a release on the edge may
+    // take either edge, so the model, which takes the next, is set again afterwards
+    checking = 1'b0;
+    foreach (release_offsets[k]) begin
+      release_at_phase(release_offsets[k], 1'b0);
+      release_at_phase(release_offsets[k], 1'b1);
+    end
+    @(negedge clk);
+    #(Period / 4);
+    assert_reset("after the release sweep");
+    cycles(2);
+    #(Period / 4);
+    rst_n = 1'b1;
+    settle();
+    checking = 1'b1;
 
     // seeded random cmp, with short resets at random points of the clock-low half
     random_state = Seed;
