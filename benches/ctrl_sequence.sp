@@ -7,13 +7,15 @@ vss vss 0 0
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 9n 20n)
 rclk clk_src clk 50
 
-* reset released at 100 ns
+* reset released on the rising edge at 100.5 ns, which the synchroniser may take at that edge
+* or the next, so mem_rst falls at 140.5 or 160.5 ns
 vrst rst_src 0 pulse(0 {vdd} 100n 1n 1n 10u 20u)
 rrst rst_src rst_n 1k
 
 * comparator stand-in, switching near the falling clock edges
-* one cycle high over the edge at 160.5 ns, then high from 590 ns for 40 cycles
-vcmp cmp_src 0 pwl(0 0 150n 0 151n {vdd} 170n {vdd} 171n 0 590n 0 591n {vdd} 1390n {vdd} 1391n 0)
+* one cycle high over the edge at 220.5 ns, after the two ignored edges, then high from 590 ns
+* for 40 cycles
+vcmp cmp_src 0 pwl(0 0 210n 0 211n {vdd} 230n {vdd} 231n 0 590n 0 591n {vdd} 1390n {vdd} 1391n 0)
 rcmp cmp_src cmp_in 50
 xlatch cmp cmp_in vdd vss sg13g2_buf_1
 

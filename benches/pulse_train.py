@@ -11,24 +11,26 @@ C_MEM = 2e-12
 G_UNIT = 250e-9
 CHARGE = 20e-15
 
-# connected units, input rate and window of each case; every window holds at least 8 spikes
+# connected units, input rate, window and release of rst_n of each case; every window holds at
+# least 8 spikes
 CASES = {
-    "code2": (2, 10e6, 12.4e-6),
+    "code2": (2, 10e6, 12.4e-6, 500e-9),
     # at 10 MHz code 8 would settle at 0.1 V and never fire, so the input runs at 20 MHz
-    # (0.2 V asymptote) and each spike still steps vmem down by the full 100 mV that kicks vg
-    "code8": (8, 20e6, 8.4e-6),
+    # (0.2 V asymptote) and each spike still steps vmem down by the full 100 mV that kicks vg;
+    # rst_n rises 0.7 ns after the middle of a rising clock edge, inside the first
+    # synchroniser flip-flop's setup and hold window
+    "code8": (8, 20e6, 8.4e-6, 505.7e-9),
 }
 
 # the input runs for five pulses at 10 MHz before rst_n is released, so that the membrane
 # shows whether reset holds it at rest
 INPUT_START = 50e-9
-RELEASE = 500e-9
 
 
 def main(case):
-    units, rate, stop = CASES[case]
+    units, rate, stop, release = CASES[case]
     vdd = spice.corner()["vdd"]
-    body = stimulus.running_neuron(units, rate, above_rest=THRESHOLD, release=RELEASE,
+    body = stimulus.running_neuron(units, rate, above_rest=THRESHOLD, release=release,
                                    input_delay=INPUT_START) + """
 .control
 set wr_singlescale
@@ -41,15 +43,15 @@ wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) vdd#branch
     run = spice.run_clocked("train", body, stop)
     table = spice.read_table(spice.corner()["dir"] / "train.dat")
     time = table["time"]
-    in_reset = time < RELEASE
+    in_reset = time < release
     reset_rise = (table["v(xneuron.vmem)"][in_reset] - stimulus.V_REST).max()
     # a rise of spike or mem_rst off a rising clock edge is a state jump of the logic's
     # flip-flops in a long step, not a decision (design note "Logic state jumps in clocked runs")
-    released = time >= RELEASE
+    released = time >= release
     stray = measure.stray_events(time[released], table["v(xneuron.mem_rst)"][released],
                                  table["v(spike)"][released], vdd / 2,
                                  stimulus.FIRST_EDGE, stimulus.CLOCK_PERIOD)
-    energy = measure.window_charge(time, -table["vdd#branch"], [RELEASE], [time[-1]]) * vdd
+    energy = measure.window_charge(time, -table["vdd#branch"], [release], [time[-1]]) * vdd
     spikes = measure.crossings(time, table["v(spike)"], vdd / 2)
     resets = measure.pulse_widths(time, table["v(xneuron.mem_rst)"], vdd / 2)
     widths = measure.pulse_widths(time, table["v(spike)"], vdd / 2)
@@ -79,7 +81,7 @@ wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) vdd#branch
         reset_rise_mv=reset_rise * 1e3,
         stray_events=stray,
         supply_energy_nj=energy * 1e9,
-        window_us=(time[-1] - RELEASE) * 1e6,
+        window_us=(time[-1] - release) * 1e6,
         accepted_points=run.accepted_points,
     )
 

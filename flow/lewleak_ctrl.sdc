@@ -19,7 +19,8 @@ set_load 0.005 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 6.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 
-set_input_delay -clock clk -max 4.0 [get_ports rst_n]
-set_input_delay -clock clk -min 0.0 [get_ports rst_n]
+# rst_n may change at any phase, so its paths end at the synchroniser untimed, and only the
+# release from the synchroniser's second flip-flop is timed
+set_false_path -from [get_ports rst_n]
 set_output_delay -clock clk -max 4.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

@@ -7,7 +7,8 @@ The membrane follows
 between clock edges. The latch decides on the falling clock edge whether v - v_rest has reached
 the threshold plus the comparator's offset, and the control logic registers the decision on the
 next rising edge, as the RTL does: a spike for one cycle, the membrane held at rest for the dead
-time, and decisions ignored until the hold-off count has run out.
+time, and decisions ignored until the hold-off count has run out. The release of rst_n reaches
+the registers through a two-edge synchroniser.
 """
 
 import json
@@ -22,6 +23,8 @@ FIRST_EDGE = 5.5e-9
 # the hold-off count that a spike loads, and the count above which mem_rst stays high
 HOLD_CYCLES = 9
 RESET_ABOVE = 2
+# rising edges at or after the release of rst_n that pass in the synchroniser
+SYNC_CYCLES = 2
 
 Parameters = namedtuple("Parameters", [
     "capacitance",       # F
@@ -111,7 +114,7 @@ def run(parameters, pulse_times, threshold, stop, release=100e-9, step=2e-9, wid
     """Spike times (the rising clock edges that raise spike) up to stop.
 
     pulse_times are the charge centres of the input pulses, of the given width, threshold is in
-    volts above rest and rst_n rises at release. The membrane is held at rest until the first
+    volts above rest and rst_n rises at release. The membrane is held at rest until the third
     rising edge after release and for dead_time after every spike, and pulses meanwhile go to
     vrest. A pulse that spans the end of a hold brings the share of its charge that comes after.
     """
@@ -124,6 +127,7 @@ def run(parameters, pulse_times, threshold, stop, release=100e-9, step=2e-9, wid
     trip = threshold + parameters.threshold_offset
 
     # control logic in reset
+    synchronising = SYNC_CYCLES
     count = RESET_ABOVE
     mem_rst = True
     held_until = math.inf
@@ -161,6 +165,8 @@ def run(parameters, pulse_times, threshold, stop, release=100e-9, step=2e-9, wid
         if half % 2:
             # falling edge: the latch decides
             decision = volts >= trip
+        elif edge >= release and synchronising:
+            synchronising -= 1
         elif edge >= release:
             # rising edge: the registers take their next state
             fire = decision and count == 0

@@ -51,8 +51,9 @@ def test_threshold_offset_adds_to_the_threshold():
 def test_release_and_refractory_follow_the_control_logic():
     # a current far above threshold fires at every edge the hold-off allows
     spikes = model.run(neuron(offset_current=10e-6), [], 0.05, 1e-6, release=100e-9)
-    # mem_rst falls on the first rising edge after release, and cmp is ignored for one cycle more
-    assert spikes[0] == pytest.approx(model.FIRST_EDGE + 7 * PERIOD)
+    # the synchroniser takes the first two rising edges after release, mem_rst falls on the
+    # third, and cmp is ignored for one cycle more
+    assert spikes[0] == pytest.approx(model.FIRST_EDGE + 9 * PERIOD)
     # eight cycles of reset and one ignored
     assert np.diff(spikes) == pytest.approx(np.full(len(spikes) - 1, 10 * PERIOD))
 
