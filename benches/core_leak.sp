@@ -21,7 +21,7 @@ rcode2 codesrc code2 1k
 
 * bias currents drawn from the pmos diodes
 isrv ib_srv 0 1u
-ipre ib_pre 0 4u
+ipre ib_pre 0 1u
 
 * membrane forced through 100 ohm
 vforce force 0 0.2

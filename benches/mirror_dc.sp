@@ -30,7 +30,7 @@ echo "overhead_ua = $&n_over"
 dc vpin 0.35 $&vdd 0.01
 let e_in = abs(-i(vmin)/1e-6 - 1)
 let e_srv = abs(-i(vmsrv)/1e-6 - 1)
-let e_pre = abs(-i(vmpre)/4e-6 - 1)
+let e_pre = abs(-i(vmpre)/1e-6 - 1)
 let err = vecmax(e_in)
 if vecmax(e_srv) > err
   let err = vecmax(e_srv)
@@ -45,7 +45,7 @@ echo "error_pct = $&error_pct"
 tran 50n 20u
 let s_in = abs(-i(vmin)[length(time)-1]/1e-6 - 1)
 let s_srv = abs(-i(vmsrv)[length(time)-1]/1e-6 - 1)
-let s_pre = abs(-i(vmpre)[length(time)-1]/4e-6 - 1)
+let s_pre = abs(-i(vmpre)[length(time)-1]/1e-6 - 1)
 let s_err = s_in
 if s_srv > s_err
   let s_err = s_srv

@@ -22,15 +22,15 @@ xm10c ib_in vcn n10 vss sg13_lv_nmos w=4u l=2u ng=1
 xm11 n11 iref vss vss sg13_lv_nmos w=1u l=8u ng=1
 xm11c ib_srv vcn n11 vss sg13_lv_nmos w=4u l=2u ng=1
 
-* ib_pre sink, four units
-xm12a n12 iref vss vss sg13_lv_nmos w=1u l=8u ng=1
-xm12b n12 iref vss vss sg13_lv_nmos w=1u l=8u ng=1
-xm12c n12 iref vss vss sg13_lv_nmos w=1u l=8u ng=1
-xm12d n12 iref vss vss sg13_lv_nmos w=1u l=8u ng=1
-xm12e ib_pre vcn n12 vss sg13_lv_nmos w=4u l=2u ng=1
-xm12f ib_pre vcn n12 vss sg13_lv_nmos w=4u l=2u ng=1
-xm12g ib_pre vcn n12 vss sg13_lv_nmos w=4u l=2u ng=1
-xm12h ib_pre vcn n12 vss sg13_lv_nmos w=4u l=2u ng=1
+* ib_pre sink, one unit for the preamp's 1 uA diode
+xm12 n12 iref vss vss sg13_lv_nmos w=1u l=8u ng=1
+xm12c ib_pre vcn n12 vss sg13_lv_nmos w=4u l=2u ng=1
+* Three dummy units keep the gate load of the four sinks that ib_pre had before. With iref
+* lighter by their 0.2 pF, a comparator_offset sample and a clocked run stopped on a timestep
+* failure at iref.
+xm12d1 vss iref vss vss sg13_lv_nmos w=1u l=8u ng=1
+xm12d2 vss iref vss vss sg13_lv_nmos w=1u l=8u ng=1
+xm12d3 vss iref vss vss sg13_lv_nmos w=1u l=8u ng=1
 
 * wire estimates
 cwiref iref vss 5f

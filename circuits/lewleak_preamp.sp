@@ -1,8 +1,8 @@
 .subckt lewleak_preamp vdd vss inp inn ib outp outn
 
-* tail mirror, 1:1 from the ib diode
+* tail mirror, 1:4 from the ib diode, so that the 1 uA bias sets a 4 uA tail
 * long l and low vdsat keep the tail saturated at ss, 1.08 V, -40 C
-xmb ib ib vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xmb ib ib vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 xmt tail ib vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
 * input pair
