@@ -14,8 +14,9 @@ latch decides on every falling clock edge whether v - v_rest has reached the thr
 comparator's trip offset, and the control logic registers that decision on the next rising edge.
 A spike lasts one cycle, the membrane is held at rest for the dead time, and decisions are
 ignored until the hold-off count of the RTL has run out, so the shortest interval is ten cycles.
-While rst_n is low, and up to the first rising edge after its release, the membrane is held at
-rest, and input pulses that arrive while it is held are lost.
+While rst_n is low, and up to the third rising edge after its release (the first two pass in the
+logic's reset synchroniser), the membrane is held at rest, and input pulses that arrive while it
+is held are lost.
 
 Between events the leak is solved exactly over pieces of at most 2 ns with G held at its value at
 the start of each piece. Halving the piece leaves the spike count of the model_agreement train

@@ -53,16 +53,18 @@ def neuron_netlist(reset_open):
     return text
 
 
-def run(name, body, temp=None, cells=None, top=True, reset_open=False, timeout=1800):
+def run(name, body, temp=None, cells=None, top=True, reset_open=False, timeout=1800, neuron=None):
     """Write and run deck NAME.sp; body holds the circuit and a .control block.
 
     temp replaces the corner's temperature; cells replaces the text of the
-    cell netlist (an edited copy); top includes the neuron. reset_open holds the reset switch
-    open from the bench, as the idle benches need while the logic holds mem_rst high. Returns
-    the log.
+    cell netlist (an edited copy); top includes the neuron, and neuron replaces its text. reset_open
+    holds the reset switch open from the bench, as the idle benches need while the logic holds
+    mem_rst high. Returns the log.
     """
     if reset_open and not top:
         raise ValueError("the reset switch is held open only in the neuron")
+    if neuron is not None and (reset_open or not top):
+        raise ValueError("a replaced neuron is neither split nor left out")
     settings = corner()
     directory = settings["dir"]
     header = settings["header"].read_text()
@@ -71,9 +73,10 @@ def run(name, body, temp=None, cells=None, top=True, reset_open=False, timeout=1
         cell_netlist = directory / (name + ".cells.spice")
         cell_netlist.write_text(cells)
     includes = ".include %s" % cell_netlist
+    neuron_text = neuron
     if top:
         neuron = directory / (name + ".neuron.sp")
-        neuron.write_text(neuron_netlist(reset_open))
+        neuron.write_text(neuron_text if neuron_text is not None else neuron_netlist(reset_open))
         includes += "\n.include %s" % neuron
         if reset_open:
             includes += "\n" + stimulus.reset_switch_open()
@@ -107,8 +110,10 @@ NODE_SHUNT = "rshunt=1e12"
 # failure: the step limit and the simulator options of each attempt
 CLOCKED_ATTEMPTS = (
     # trapezoidal: gear at reltol 1e-3 stopped at a firing decision at tt and slow_cold on the
-    # core with the redrawn latch, where trap ran through with the same spikes and fewer points
-    (1e-9, "method=trap reltol=1e-3"),
+    # core with the redrawn latch, where trap ran through with the same spikes and fewer points.
+    # chgtol 3e-15 bounds the truncation error on the femtofarad nodes of the latch and the logic,
+    # which the default 10 fC leaves free, so that no flip-flop changes state inside a 1 ns step
+    (1e-9, "method=trap reltol=1e-3 chgtol=3e-15"),
     # gear with Newton converged to reltol 1e-4, while trtol 70, abstol 1e-13 and chgtol 1e-15
     # keep the truncation error of gear at reltol 1e-3 (tighter only on charges under 10 fC)
     (2e-9, "reltol=1e-4 trtol=70 abstol=1e-13 chgtol=1e-15"),
@@ -117,7 +122,7 @@ CLOCKED_ATTEMPTS = (
 ClockedRun = namedtuple("ClockedRun", "log step_limit accepted_points")
 
 
-def run_clocked(name, body, stop, timeout=2700, attempts=CLOCKED_ATTEMPTS):
+def run_clocked(name, body, stop, timeout=2700, attempts=CLOCKED_ATTEMPTS, **copies):
     """Run a whole-neuron transient with its clock running; body's .control holds {tran}.
 
     The first attempt is trapezoidal at reltol 1e-3. A step across the latch's firing decision
@@ -126,7 +131,8 @@ def run_clocked(name, body, stop, timeout=2700, attempts=CLOCKED_ATTEMPTS):
     signoff takes any printed error as a failed run, so a retry is logged in retries.log in the
     run folder. Returns the log and step limit of
     the run that went through, and the time points accepted by every attempt, so that a retry
-    shows in the count. attempts replaces the step control of each attempt.
+    shows in the count. attempts replaces the step control of each attempt, and copies (cells,
+    neuron) are passed on to run.
     """
     if "{tran}" not in body:
         raise ValueError("body has no {tran} line")
@@ -136,7 +142,7 @@ def run_clocked(name, body, stop, timeout=2700, attempts=CLOCKED_ATTEMPTS):
         text = ".option %s %s\n%s" % (options, NODE_SHUNT, body)
         text = text.replace("{tran}", "tran 0.5n %g 0 %g\nrusage accept" % (stop, step))
         try:
-            log = run(deck, text, timeout=timeout)
+            log = run(deck, text, timeout=timeout, **copies)
             return ClockedRun(log, step, spent + accepted_points(log))
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(attempts):
