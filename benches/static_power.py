@@ -41,19 +41,24 @@ def core_block(words):
     return None
 
 
-def split_core(cells):
-    """The cell netlist with each block of lewleak_core on its own supply pin; returns the blocks."""
-    match = re.search(r"^\.subckt\s+lewleak_core\b(.*?)^\.ends\b[^\n]*", cells, re.M | re.S | re.I)
-    if not match:
-        raise ValueError("the cell netlist holds no lewleak_core")
-    lines = match.group(0).splitlines()
-    blocks = []
+def unwrapped(lines):
+    """Netlist lines with each continuation joined to the line it continues."""
     joined = []
     for line in lines:
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
+    return joined
+
+
+def split_core(cells):
+    """The cell netlist with each block of lewleak_core on its own supply pin; returns the blocks."""
+    match = re.search(r"^\.subckt\s+lewleak_core\b(.*?)^\.ends\b[^\n]*", cells, re.M | re.S | re.I)
+    if not match:
+        raise ValueError("the cell netlist holds no lewleak_core")
+    joined = unwrapped(match.group(0).splitlines())
+    blocks = []
     for k, line in enumerate(joined[1:-1], 1):
         words = line.split()
         if not words or words[0][0] in "*." or "vdd" not in words[1:]:
@@ -75,7 +80,7 @@ def split_neuron(text, core_blocks):
     """The neuron with each block's supply and each core block's supply on its own pin."""
     pins = ["vdd_" + name for name in NEURON_BLOCKS.values()] + ["vdd_" + block for block in core_blocks]
     lines = []
-    for line in text.splitlines():
+    for line in unwrapped(text.splitlines()):
         words = line.split()
         if words and words[0].lower() == ".subckt" and words[1] == "lewleak_neuron":
             line += " " + " ".join(pins)
