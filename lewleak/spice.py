@@ -112,10 +112,8 @@ CLOCKED_ATTEMPTS = (
     # trapezoidal: gear at reltol 1e-3 stopped at a firing decision at tt and slow_cold on the
     # core with the redrawn latch, where trap ran through with the same spikes and fewer points.
     # chgtol 3e-15 bounds the truncation error on the femtofarad nodes of the latch and the logic,
-    # which the default 10 fC leaves free, so that no flip-flop changes state inside a 1 ns step.
-    # xmu 0.3 damps the rule's ringing on stiff nodes such as clk behind its 50 ohm, where the
-    # undamped rule stopped on timestep failures at firing decisions
-    (1e-9, "method=trap reltol=1e-3 chgtol=3e-15 xmu=0.3"),
+    # which the default 10 fC leaves free, so that no flip-flop changes state inside a 1 ns step
+    (1e-9, "method=trap reltol=1e-3 chgtol=3e-15"),
     # gear with Newton converged to reltol 1e-4, while trtol 70, abstol 1e-13 and chgtol 1e-15
     # keep the truncation error of gear at reltol 1e-3 (tighter only on charges under 10 fC)
     (2e-9, "reltol=1e-4 trtol=70 abstol=1e-13 chgtol=1e-15"),
