@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from lewleak import measure, membrane, spice, stimulus
+from lewleak import characterise, measure, membrane, spice, stimulus
 
 RELEASE = 100e-9
 
@@ -14,31 +14,29 @@ AIM = (membrane.TRIM_LOW + membrane.TRIM_HIGH) / 2
 # ten pulses at 20 MHz lift the membrane about 98 mV, and then it decays with the input off
 BURST = [200e-9 + 50e-9 * k for k in range(10)]
 
-# vth starts above the burst and falls from RAMP_START, so the neuron fires where vth meets the
-# decay. The fast ramp meets it near 75 mV at 3 us, the slow one near 22 mV at 14 us. The third
-# ramp, with no burst, finds the trip point of the membrane at rest, from which both are counted.
-RAMP_START = 1e-6
-# vth above rest at the start and the end, the ramp's length and the run's
+# vth starts above the burst and then falls, so the neuron fires where vth meets the decay. The
+# fast ramp meets it near 75 mV at 2.8 us, the slow one near 40 mV at 7.9 us. The third ramp, with
+# no burst, finds the trip point of the membrane at rest, from which both are counted.
+# each ramp: its start, vth above rest at the start and the end, its length and the run's
 RAMPS = {
-    "fast": (0.15, -0.01, 4e-6, 5e-6),
-    "slow": (0.15, -0.01, 16e-6, 17e-6),
-    "rest": (0.02, -0.02, 4e-6, 5e-6),
+    "rest": (0.3e-6, 0.01, -0.01, 2e-6, 2.5e-6),
+    "fast": (1e-6, 0.15, -0.01, 4e-6, 4e-6),
+    "slow": (1e-6, 0.15, -0.01, 10e-6, 9.5e-6),
 }
 
 
-def threshold_ramp(high, low, span):
+def threshold_ramp(begin, high, low, span):
     start, end = stimulus.V_REST + high, stimulus.V_REST + low
-    return "vth_src vth_s 0 pwl(0 %g %g %g %g %g)\nrth vth_s vth 1k" % (
-        start, RAMP_START, start, RAMP_START + span, end)
+    return "vth_src vth_s 0 pwl(0 %g %g %g %g %g)\nrth vth_s vth 1k" % (start, begin, start, begin + span, end)
 
 
 def crossing(name, word):
     """vth above rest at the latch decision that fired the neuron on ramp name."""
-    high, low, span, stop = RAMPS[name]
+    begin, high, low, span, stop = RAMPS[name]
     run_name = "%s_trim%d" % (name, word)
     body = "\n".join([
         stimulus.supplies(),
-        threshold_ramp(high, low, span),
+        threshold_ramp(begin, high, low, span),
         stimulus.code(1),
         stimulus.clock(),
         stimulus.reset(release=RELEASE),
@@ -54,7 +52,8 @@ save spike xneuron.vmem xneuron.mem_rst vth
 wrdata %s.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) v(vth)
 .endc
 """ % run_name
-    spice.run_clocked(run_name, body, stop)
+    # the latch decides on a small overdrive, as in the model's trip run, so the same step control
+    spice.run_clocked(run_name, body, stop, attempts=characterise.ATTEMPTS)
     table = spice.read_table(spice.corner()["dir"] / (run_name + ".dat"))
     time, level = table["time"], spice.corner()["vdd"] / 2
     if measure.stray_events(time, table["v(xneuron.mem_rst)"], table["v(spike)"], level, stimulus.FIRST_EDGE,
@@ -64,7 +63,7 @@ wrdata %s.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) v(vth)
     if spikes.size == 0:
         raise ValueError("no spike on the %s ramp" % name)
     decided = measure.decision_edge(spikes[0], stimulus.FIRST_EDGE, stimulus.CLOCK_PERIOD)
-    if name != "rest" and decided < RAMP_START:
+    if decided < begin:
         raise ValueError("spike before the %s ramp began" % name)
     return decided, float(np.interp(decided, time, table["v(vth)"])) - stimulus.V_REST
 
