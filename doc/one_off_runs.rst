@@ -223,6 +223,58 @@ sample misses a row.
 An earlier run of 10 samples on the schematic, before the servo pair was resized and before the
 trim, gave σ(τ(1)) of 5.5 % and code errors of 1.1 to 3.9 %.
 
+Trim on the pins
+----------------
+
+A tester sees only the pins, so trim_pins measures τ(1) at the default trim with the clock
+running. Ten input pulses at 20 MHz lift the membrane about 98 mV, and vth then falls in a linear
+ramp until the neuron fires where vth meets the decay. A fast ramp meets it near 67 mV at 3.1 us
+and a slow ramp near 32 mV at 8.3 us, and a third ramp without the burst gives the trip point of
+the membrane at rest, from which both are counted. τ(1) follows from the two points, and the trim
+from the same proportion to C as in tau_trim, aimed at 8.15 us. The bench has no row and runs
+outside CI (``signoff sim signoff/lewleak.toml trim_pins --corner tt --samples 3``). First-spike
+times under a constant input rate, the procedure first planned, fall on input pulses, which are
+1 us apart at the rate that puts V∞ near the threshold at code 1.
+
+The trapezoidal attempt at a 1 ns step let a logic state jump through on the rest ramp of sample 1,
+where the latch decides on a fraction of a millivolt, so the ramps run with the step control of the
+model's trip run.
+
+.. list-table:: trim_pins against tau_trim at tt, mismatch samples 1 to 3
+   :header-rows: 1
+
+   * - Sample
+     - Rest trip
+     - τ(1) on the pins
+     - Code on the pins
+     - τ(1), tau_trim
+     - Code, tau_trim
+   * - 1
+     - −1.74 mV
+     - 7.498 us
+     - 36
+     - 8.163 us
+     - 27
+   * - 2
+     - −1.54 mV
+     - 7.588 us
+     - 35
+     - 8.192 us
+     - 26
+   * - 3
+     - −2.14 mV
+     - 7.561 us
+     - 35
+     - 8.162 us
+     - 27
+
+The pins read τ(1) about 8 % below tau_trim's fit, so the codes they pick lie about nine steps
+high. On the three samples the ratio of the two is 1.088, 1.080 and 1.079. The local τ of the clock-stopped
+decay between the same levels is only 1.6 % below its fit at tt, so most of the difference comes
+with the running clock. A tester must scale the pins' τ by a ratio taken on the nominal die before
+it picks the code. Scaled by 1.08, the mean ratio of these samples rather than a nominal figure, the
+pins pick 28, 26 and 27. Each sample took about 1,400 CPU-seconds.
+
 CI time
 -------
 
