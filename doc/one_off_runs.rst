@@ -273,8 +273,8 @@ high. On the three samples the ratio of the two is 1.088, 1.080 and 1.079. The l
 decay between the same levels is only 1.6 % below its fit at tt, so most of the difference comes
 with the running clock. A tester must therefore scale the pins' τ by a ratio taken on the nominal
 die before it picks the code. On the nominal die the pins read 7.490 us against tau_trim's 8.117 us,
-a ratio of 1.084. Scaled by it, the pins pick 27, 26 and 26, one step from tau_trim on sample 3,
-where both codes lie inside the 8.0 to 8.3 us window. Each run took about 1,400 CPU-seconds.
+a ratio of 1.084. Scaled by it, the pins pick 27, 26 and 26, one step below tau_trim on sample 3,
+where code 26 gives about 8.09 us by the same proportion to C. Each run took about 1,400 CPU-seconds.
 
 CI time
 -------
