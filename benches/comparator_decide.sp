@@ -21,11 +21,11 @@ rcode1 code_s code1 1k
 rcode2 code_s code2 1k
 
 * trim at the default code
-vtrim0 trim0_s 0 {vdd}
+vtrim0 trim0_s 0 0
 rtrim0 trim0_s trim0 1k
-vtrim1 trim1_s 0 {vdd}
+vtrim1 trim1_s 0 0
 rtrim1 trim1_s trim1 1k
-vtrim2 trim2_s 0 0
+vtrim2 trim2_s 0 {vdd}
 rtrim2 trim2_s trim2 1k
 vtrim3 trim3_s 0 {vdd}
 rtrim3 trim3_s trim3 1k

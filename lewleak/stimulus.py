@@ -10,7 +10,7 @@ EDGE = 1e-9
 # the trim code that gives the first release's 2.03 pF on the extracted core, at which every
 # bench runs unless it trims
 TRIM_BITS = 6
-DEFAULT_TRIM = 27
+DEFAULT_TRIM = 28
 
 
 def supplies(ramp=None, segments=1):
