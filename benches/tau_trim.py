@@ -84,6 +84,8 @@ def main():
     spice.report(
         trim_code=word,
         cmem_pf=membrane.capacitance(1, "cmem_trim", trim_word=word) * 1e12,
+        cmem_bottom_pf=membrane.capacitance(1, "cmem_bottom", trim_word=0) * 1e12,
+        cmem_top_pf=membrane.capacitance(1, "cmem_top", trim_word=membrane.TOP_TRIM) * 1e12,
         untrimmed_tau_code1_us=untrimmed[1] * 1e6,
         untrimmed_tau_code8_us=untrimmed[8] * 1e6,
         search_tau_code1_us=searched * 1e6,
