@@ -102,6 +102,11 @@ At chgtol 3 fC without damping the results on the present design are:
      - see below
      - 5513 to the stop at 1.80 us
      - build/runs/pulse_train_slow_cold
+   * - pulse_train_code8
+     - tt
+     - 0
+     - 28345
+     - build/runs/pulse_train_code8_tt
    * - static_power
      - tt, slow_cold, fast_hot
      - 0, 0, 0
