@@ -11,6 +11,7 @@ xctrl vdd vss clk rst_n cmp spike mem_rst lewleak_ctrl
 * estimated wire loads between blocks
 cwvmem vmem vss 15f
 cwcmp cmp vss 5f
+cwclk clk vss 5f
 cwrst mem_rst vss 5f
 cwibin ib_in vss 5f
 cwibsrv ib_srv vss 5f
