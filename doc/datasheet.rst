@@ -53,7 +53,11 @@ Block diagram
      - PMOS preamp with a gain above 8, StrongARM latch with PMOS inputs, SR latch
      - extracted
    * - Membrane (in lewleak_core)
-     - cap_cmim, sized so that the total on vmem is 2 pF
+     - cap_cmim, sized so that the total on vmem is 2.03 pF at the default trim
+     - extracted
+   * - Membrane trim (lewleak_trim, in lewleak_core)
+     - six binary-weighted cap_cmim segments on vmem, each plate switched to vrest by an NMOS
+       when its bit is set and held on vmem by a second NMOS when it is clear
      - extracted
    * - Reset switch (lewleak_reset)
      - NMOS from vmem to vrest, driven by a kit buffer
@@ -100,11 +104,13 @@ Ports
    * - code[2:0]
      - input
      - static, code k connects n = k + 1 leak units, τ = 8 us / n
+   * - trim[5:0]
+     - input
+     - static membrane trim, chosen once per die (see Trim); code 28 is the default
    * - rst_n
      - input
-     - active low, holds the membrane at rest and spike low. It can be asserted at any time and
-       must be released within 4 ns after a rising clk edge, because the logic has no reset
-       synchroniser.
+     - active low, holds the membrane at rest and spike low. It is asserted asynchronously and
+       released through two flip-flops on clk, so it can rise at any phase of the clock.
    * - spike
      - output
      - high for one clock cycle per spike
@@ -198,6 +204,8 @@ fitted τ is an effective value over the decay, and the fit's asymptote is not t
 rest offset is therefore read at the DC operating point of the idle neuron, vmem against vrest.
 
 While rst_n is low, mem_rst is held high and the membrane stays at rest whatever the input does.
+After rst_n rises, mem_rst stays high until the release has passed the synchroniser's two rising
+edges.
 The servo needs a few microseconds after the supply comes up before the time constant is valid
 (servo start-up in the table). The threshold range starts at 10 mV above rest to stay well
 clear of the comparator's offset (see Mismatch).
