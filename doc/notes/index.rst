@@ -100,7 +100,10 @@ is given.
        trapezoidal attempt)
    * - :doc:`clocked_charge_tolerance`
      - clocked benches
-     - holds. The slow, cold pulse train still falls back on its gear repeat (signoff/pending)
+     - holds, with the clock wire's load of :doc:`clock_wire_load`
+   * - :doc:`clock_wire_load`
+     - neuron netlist
+     - holds
    * - :doc:`static_power_blocks`
      - static power
      - holds
