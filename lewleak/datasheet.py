@@ -352,17 +352,25 @@ def energy(run):
 
 
 def mismatch(run):
-    samples = run.samples("tau_codes")
-    taus = [run.figure("tau_codes", sample, "tau_code1_us") for sample in samples]
+    samples = run.samples("tau_trim")
+    taus = [run.figure("tau_trim", sample, "untrimmed_tau_code1_us") for sample in samples]
     offset, offset_where = run.row("comparator_offset_sigma")
     spread, spread_where = run.row("tau_code1_mismatch")
     worst, worst_where = run.worst("tau_code_error_mismatch")
+    trimmed = {name: [value for value, _ in run.rows(name)]
+               for name in ("trim_tau_code1_mismatch", "trim_tau_code8_mismatch")}
+    view = run.view("tau_trim")
+    span = lambda values: "%s to %s" % (number(min(values)), number(max(values)))
     return [
         ["Comparator offset σ", offset_where, number(offset), "mV", run.view("comparator_offset"), "comparator_offset"],
-        ["Time constant, code 1, mean", "tt, mean of %d samples" % len(taus), number(np.mean(taus)), "us",
-         run.view("tau_codes"), "tau_codes"],
-        ["Time constant, code 1, σ/mean", spread_where, number(100 * spread), "%", run.view("tau_codes"), "tau_codes"],
-        ["Code error, worst sample", worst_where, number(worst), "%", run.view("tau_codes"), "tau_codes"],
+        ["Time constant, code 1, untrimmed, mean", "tt, mean of %d samples" % len(taus), number(np.mean(taus)), "us",
+         view, "tau_trim"],
+        ["Time constant, code 1, untrimmed, σ/mean", spread_where, number(100 * spread), "%", view, "tau_trim"],
+        ["Time constant, code 1, after trim", "tt, every sample", span(trimmed["trim_tau_code1_mismatch"]), "us",
+         view, "tau_trim"],
+        ["Time constant, code 8, after trim", "tt, every sample", span(trimmed["trim_tau_code8_mismatch"]), "us",
+         view, "tau_trim"],
+        ["Code error after trim, worst sample", worst_where, number(worst), "%", view, "tau_trim"],
     ]
 
 
@@ -391,7 +399,7 @@ def document(run, source, leave_out=()):
     lines += list_table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "View", "Bench"],
                         characteristics(run, leave_out), widths=[22, 26, 7, 7, 7, 7, 10, 12])
     lines += ["", "Mismatch", "--------", "",
-              "From %s, fixed-seed samples at tt." % run.label_of("tau_codes"), ""]
+              "From %s, fixed-seed samples at tt." % run.label_of("tau_trim"), ""]
     lines += list_table(["Parameter", "Where", "Value", "Unit", "View", "Bench"], mismatch(run))
     sources = sorted({run.label_of("pulse_train", "tt"), run.label_of("static_power", "tt")})
     spikes = run.figure("pulse_train", "tt", "spikes")
