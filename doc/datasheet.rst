@@ -212,10 +212,112 @@ clear of the comparator's offset (see Mismatch).
 
 .. include:: characteristics.rst
 
-The pulse-train figures at slow_cold come from a waveform in which the logic's flip-flops raised
-two spikes 3.3 ns after a falling clock edge, across a long trapezoidal simulation step, instead
-of on the next rising edge. They move the mean interval by under 0.5 % (design note "Logic state
-jumps in clocked runs").
+Every clocked run of the tables holds its logic's state changes on rising clock edges
+(stray_events 0).
+
+Trim
+----
+
+The time constant is C_mem / (n G_u). The servo locks G_u to the rppd resistor, so τ follows the
+die's rppd and cap_cmim and the servo's lock error, which move every code alike. Six
+binary-weighted cap_cmim segments on vmem take that out. Each segment's plate is switched to vrest
+by an NMOS when its bit is set and held on vmem by a second NMOS when it is clear, so a clear
+segment carries no charge and no node of the trim floats. The trim is chosen once per die at
+27 °C and held over temperature and supply. Code 28 is the default, at which every figure of the
+tables above is taken unless its row names the trim.
+
+.. list-table:: Membrane capacitance against the trim code at tt (from tau_trim's capacitance at codes 0 and 63 in the make check of 26c261f)
+   :header-rows: 1
+
+   * - Code
+     - C_mem
+     - Step per 19.9 fC pulse
+   * - 0
+     - 1.505 pF
+     - 13.22 mV
+   * - 8
+     - 1.656 pF
+     - 12.02 mV
+   * - 16
+     - 1.806 pF
+     - 11.02 mV
+   * - 24
+     - 1.956 pF
+     - 10.17 mV
+   * - 28 (default)
+     - 2.032 pF
+     - 9.80 mV
+   * - 32
+     - 2.107 pF
+     - 9.45 mV
+   * - 40
+     - 2.257 pF
+     - 8.82 mV
+   * - 48
+     - 2.408 pF
+     - 8.27 mV
+   * - 56
+     - 2.558 pF
+     - 7.78 mV
+   * - 63
+     - 2.689 pF
+     - 7.40 mV
+
+Each step adds about 18.8 fF, at most 1.25 % of C_mem. The charge step per pulse, q / C_mem, varies
+with the trimmed C, while V∞ = I / G does not depend on it.
+
+The trim is found from τ(1) at the default code: the code that brings τ(1) halfway between 8.0 us
+and the lower of 8.3 us and 1 us × τ(1)/τ(8) follows from C_mem in proportion to 80.9 + code,
+and one step either way is taken if it lands nearer. tau_trim does this at each corner's process,
+supply and passives but 27 °C, and then measures every code at the chosen trim at the corner's
+own temperature.
+
+.. list-table:: The trim at the corners (tau_trim in the make check of 26c261f)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - τ(1) untrimmed
+     - τ(8) untrimmed
+     - τ(1) trimmed
+     - τ(8) trimmed
+     - Code error trimmed
+   * - tt
+     - 29
+     - 8.056 us
+     - 0.954 us
+     - 8.131 us
+     - 0.963 us
+     - 5.21 %
+   * - slow_cold
+     - 11
+     - 9.728 us
+     - 1.124 us
+     - 8.102 us
+     - 0.918 us
+     - 9.40 %
+   * - fast_hot
+     - 53
+     - 6.551 us
+     - 0.798 us
+     - 8.101 us
+     - 0.993 us
+     - 1.96 %
+
+Over the 30 mismatch samples at tt the untrimmed τ(1) varies by 3.01 % (σ/mean). After trim τ(1)
+lies between 8.08 and 8.19 us, τ(8) between 0.946 and 0.983 us, and the worst code error is
+7.46 % (the same run), with trim codes from 23 to 35.
+
+A tester sees only the pins, and the trim can be found there at code 1 with the clock running:
+ten input pulses at 20 MHz lift the membrane about 98 mV, and vth then falls in a linear ramp
+until the neuron fires where vth meets the decay. Two ramps of different slope meet the decay at
+two levels and times, and a third ramp without the burst gives the trip point at rest, from which
+both are counted, so τ(1) follows from the two points. On the transistor neuron the pins read τ(1)
+about 8 % below the decay benches' figure (1.088, 1.080 and 1.079 on three mismatch samples at
+tt, 1.084 on the nominal die), so the pins' τ must be scaled by the nominal die's ratio before
+the code is picked. Scaled so, the pins picked the same code as tau_trim on two of three samples
+and one step lower on the third (doc/one_off_runs.rst, "Trim on the pins"). The cause of the 8 %
+is not settled: the decay's curvature explains 1.6 % of it.
 
 Noise
 -----
@@ -285,8 +387,9 @@ of the core that each bench ran on are given in doc/one_off_runs.rst.
 Layout
 ------
 
-The core measures 113.9 × 300.0 um. It passes the kit's DRC and LVS, and the project's own
-measurement of the latch-up tie distance (LU.b) and the wide-line spacing rules (``make rules``).
+The core measures 118.1 × 339.9 um, with the trim in three rows at its top. It passes the kit's
+DRC and LVS, and the project's own measurement of the latch-up tie distance (LU.b) and the
+wide-line spacing rules (``make rules``).
 The array and replica units are interleaved with dummy units at the row ends, and the servo,
 preamp and latch input pairs are common-centroid.
 

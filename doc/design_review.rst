@@ -275,3 +275,165 @@ their schematics.
        and corner).
      - ctrl_sequence (own row ctrl_reset_holds_membrane, every corner), pulse_train (own row
        neuron_reset_holds, every corner), logic_bench's reset cases.
+
+Findings of the review of the complete neuron
+---------------------------------------------
+
+A fourth review read the completed neuron, its layout, benches, datasheet and notes, with one
+clean-clone CI run, seven crossings outside the three CI corners, a stimulus for the model that
+the project had not seen, and ``make`` in a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-24
+     - Over the 30 mismatch samples at tt, 22 missed one end of the 1 to 8 us range, because the
+       servo's lock error scales every code alike; across the corners τ(1) ran from 6.56 us
+       (fast_hot) to 9.85 us (slow_cold).
+     - serious
+     - A six-bit trim of the membrane capacitance (lewleak_trim, in the drawn core), chosen per die
+       at 27 °C by the command bench tau_trim, with the dummies' excess raised.
+     - tau_trim in the make check of 26c261f: trim codes 29, 11 and 53 at tt, slow_cold and fast_hot, τ(1) 8.10 to 8.13 us,
+       τ(8) 0.918 to 0.993 us and the code error 1.96 to 9.40 % after trim; over the 30 samples at
+       tt τ(1) 8.08 to 8.19 us, τ(8) 0.946 to 0.983 us and the worst code error 7.46 %. The
+       untrimmed τ(1) varies by 3.01 % (σ/mean) against the 3 % of its own row, which is listed
+       as unmet.
+   * - DR-25
+     - model_agreement ran where each spike followed the third pulse after the dead time, so the
+       count did not depend on G.
+     - serious
+     - model_agreement runs at code 8 and 50 mV on a 14 us train of 6 to 10 MHz, where the leak
+       sets each interval. With the typical parameters, G scaled by 0.8 or 1.25 moves the model's
+       count from 11 to 13 or 9. The bench prints the median and worst offset of each transistor
+       spike from the model's nearest, and the change of the model's count with G scaled at its
+       own corner's parameters (leak_sensitivity_pct).
+     - tests/test_model_agreement.py; own rows model_agreement_median_offset (≤ 8 cycles) and
+       model_agreement_worst_offset (≤ 17 cycles). In the make check of 26c261f: fast_hot 12 spikes against the model's 13 (8.33 %), median offset 7.0 cycles and
+       worst 18.0, listed as unmet, and the count moved by 7.7 % with G scaled; tt and slow_cold MA_DR.
+   * - DR-26
+     - At slow_cold the pulse train held two spikes 3.33 ns after a falling clock edge, printed
+       by a stretch row only.
+     - serious
+     - The trapezoidal attempt of the clocked runs bounds the charge error of the small nodes at
+       chgtol 3 fC (design note "Charge tolerance of the clocked runs"), and the clock wire between
+       the blocks carries its estimated 5 fF (design note "Slow, cold pulse train stopped on the
+       clock node"). The time-point rows are not raised; model_agreement's bound follows its train
+       from 7 to 14 us at the same 6430 points a microsecond.
+     - Own rows pulse_train_stray_events, pulse_train_code8_stray_events,
+       model_agreement_stray_events and static_power_stray_events at every corner that each bench
+       runs. In the make check of 26c261f every clocked run gave 0. The pulse train at fast_hot took 75569 points after
+       its trapezoidal attempt stopped at clk, listed as unmet against 50000; tt took 38955 and
+       slow_cold 38290.
+   * - DR-27
+     - At ss, 1.08 V, 125 °C, rppd bcs the gate needs 0.936 V and the loop gain falls to 21.7 dB;
+       leak_dc started 5 mV above rest.
+     - serious
+     - leak_dc measures from 1 mV above rest in 1 mV steps and prints vg. The study of the gate
+       (design note "Lowering the servo gate") rejects an isolated p-well on vrest (0.903 V,
+       26.3 dB, and 35.9 % of cold spread) and longer or shorter units, and chooses a range bit
+       across two of seven unit segments. The range bit is not built, and the gate is open in
+       signoff/pending.
+     - leak_dc from rest at every corner (22.0, 32.0 and 12.6 % at tt, slow_cold and fast_hot)
+       and at the 32 crossings (11.1 to 34.6 %, doc/one_off_runs.rst).
+   * - DR-28
+     - The rest offset was the free asymptote of the decay fit.
+     - minor
+     - tau_codes prints rest_offset_mv from the idle neuron's operating point, one op a code, and
+       the fit's asymptote as fit_asymptote_mv. The datasheet states that the fitted τ is an
+       effective value over the decay.
+     - tau_codes at every corner. In the make check of 26c261f: 0.43, 0.10 and 4.08 mV at tt, slow_cold and fast_hot.
+   * - DR-29
+     - tau_drift at slow_cold had a bump at 0 °C from the latch snapping on a stopped clock.
+     - minor
+     - The decays hold clk high, so the latch stays in its reset half, and tau_drift runs at eight
+       temperatures from −40 to 125 °C (design note "Drift bump from the latch on a stopped
+       clock").
+     - tau_drift at every corner, with its plot. In the make check of 26c261f: 0.51, 0.79 and 0.25 % at tt, slow_cold and fast_hot, and 0.56 % at trim 63 at fast_hot.
+   * - DR-30
+     - The logic had no reset synchroniser, and no bench released rst_n as the datasheet asked.
+     - minor
+     - rst_n is asserted asynchronously and released through two flip-flops on clk, and mem_rst
+       stays high until the release has passed them. The datasheet's 4 ns rule is dropped.
+     - logic_bench releases rst_n at ten phases of the clock (0 failures, 0 reset unknowns);
+       logic_flow's slacks; ctrl_sequence at every corner; pulse_train_code8 releases rst_n 0.7 ns
+       into a clock edge. In the make check of 26c261f all passed.
+   * - DR-31
+     - spice.py searched the deck's text for the reset gate's node.
+     - minor
+     - spice.run takes reset_open from the idle benches.
+     - tests/test_spice.py.
+   * - DR-32
+     - The cap_cmim plates covered the matched devices unevenly.
+     - minor
+     - Not built yet: it belongs to the drawn neuron, the next issue.
+     - none yet
+   * - DR-33
+     - ``make`` in a fresh clone stopped before the core's layout existed.
+     - serious
+     - The neuron, logic and flow targets build the layout first.
+     - ``make`` in a fresh clone of 1dda523 with an empty HOME ran through in 7.5 minutes and
+       wrote build/plots/neuron_tt.png.
+   * - DR-39
+     - The static power was 50.9 uW at fast_hot.
+     - minor
+     - The logic's flip-flops take their clock through the kit's clock-gating cell only while cmp is
+       high or the hold-off count runs, and the preamp's 4 uA tail is mirrored from a quarter-size
+       diode (design note "Static power at the hot corner"). static_power prints each block's
+       power at every corner.
+     - static_power at every corner with each block's power; own row static_power_hot (≤ 50 uW at
+       fast_hot) and the stretch row static_power_goal (20 uW at tt). In the make check of 26c261f 22.9, 18.8 and
+       31.3 uW at tt, slow_cold and fast_hot; the control logic 0.89, 0.57 and 3.68 uW. The 20 uW
+       goal is missed by 2.9 uW.
+
+Findings of the review of the release-2 plan
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-34
+     - A five-bit trim had a 2.3 % step, and its middle code missed τ(8) at tt.
+     - serious
+     - Six bits of about 18.8 fF (1.24 % of C at code 0); the default code 28 gives 2.03 pF on the
+       extracted core.
+     - tau_codes at the default code in the make check of 26c261f: τ(1) 8.06 us and τ(8) 0.954 us at tt, 2.03 pF. tau_trim
+       prints the code and C, 1.505 pF at code 0 and 2.689 pF at code 63 at tt.
+   * - DR-35
+     - τ(1)/τ(8) could fall below 8 × (1 + step), so no trim code held both range rows.
+     - serious
+     - The array's dummies grew by about 68 fF in all, to 6.15 um squares, between the cold code
+       error and the hot ratio (design note "Dummies sized from the plan's channel estimate").
+     - tau_trim in the make check of 26c261f: τ(1)/τ(8) after trim 8.44, 8.83 and 8.16 at tt, slow_cold and fast_hot,
+       both range rows and the code error held at every corner and in every sample.
+   * - DR-36
+     - No width of the servo's output source restores its gain at the hot crossing.
+     - serious
+     - Taken with DR-27: the range bit is chosen and not built.
+     - servo_gate in signoff/pending.
+   * - DR-37
+     - The routed logic's LVS needs the flow's final netlist.
+     - serious
+     - For the drawn logic, the next issue.
+     - none yet
+   * - DR-38
+     - The CI budget left out the slowdown of whole-neuron runs.
+     - minor
+     - A cap of 10,800 CPU-seconds, slowdown included.
+     - doc/ci_time.rst. The CPU time of the make check of 26c261f is larger than the cap (doc/ci_time.rst).
+   * - DR-40
+     - ctrl_sequence on Magic's extraction of the routed logic did not finish in 30 minutes.
+     - serious
+     - For the drawn logic, the next issue.
+     - none yet
