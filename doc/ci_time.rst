@@ -16,27 +16,25 @@ Measured wall time
 
    * - Run
      - Wall time
-   * - ``.ci/run`` in a clean clone of ab94376 with an empty HOME on this 8-core machine,
-       extracted core, with ``make check`` making the Python environment
-     - 1407 s (23.5 minutes)
-   * - of it, ``signoff run signoff/lewleak_core.toml``: DRC, LVS, extraction, core_leak and the
-       layout fault
-     - 13 s
-   * - of it, ``signoff run signoff/lewleak.toml``: spec rows
-     - 1225 s
-   * - of it, ``signoff run signoff/lewleak.toml``: the three planted faults
-     - 151 s
+   * - ``signoff run signoff/lewleak.toml``: spec rows, in ``.ci/run`` in a clean clone of 26c261f
+       with an empty HOME on this 8-core machine. The run was stopped in its planted faults, after
+       its spec rows had failed, and model_agreement at tt and slow_cold had been stopped at the
+       bench's 30 minutes.
+     - 2905 s (48.4 minutes)
+   * - ``.ci/run`` in a clean clone of 6c048fe (the bench allowed 60 minutes)
+     - WALL_3
 
-Both configurations gave SIGNOFF PASS, with signoff/pending empty.
+The 30 minutes of the CI budget are not met. The neuron's configuration alone takes longer,
+because release 2 added about twice the CPU time that the budget allowed (below).
 
 CPU time of each run
 --------------------
 
-The figures below are seconds of one single-thread run of each bench in that ``make check``, taken
-as the time between the first and the last file written in each run folder, while the machine
-carried up to eight runs at once. mirror_dc and reset_switch write a single file and are not
-timed this way. They took about 12 s a corner together with input_charge in the crossing runs of
-doc/one_off_runs.rst. logic_bench takes under a second.
+The figures below are seconds of one single-thread run of each bench in the ``make check`` of
+26c261f, taken as the time between the first and the last file written in each run folder, while
+the machine carried eight runs at once. Runs on a loaded machine take longer than alone: the
+pulse train at tt took 842 s alone and 911 s here. mirror_dc, reset_switch and logic_bench write
+their files within a few seconds and are not timed this way.
 
 .. list-table::
    :header-rows: 1
@@ -48,117 +46,123 @@ doc/one_off_runs.rst. logic_bench takes under a second.
      - Mismatch samples at tt
      - Total
    * - model_agreement
-     - 605 s
-     - 652 s
-     - 566 s
-     - 
-     - 1823 s
+     - MA_TT_CPU
+     - MA_SC_CPU
+     - 1777 s
+     -
+     - MA_TOTAL
+   * - tau_trim
+     - 108 s
+     - 157 s
+     - 121 s
+     - 30 × 130 s
+     - 4297 s
    * - pulse_train
-     - 409 s
-     - 402 s
-     - 451 s
-     - 
-     - 1262 s
-   * - pulse_train_code8
-     - 275 s
-     - 
-     - 
-     - 
-     - 275 s
-   * - static_power
-     - 72 s
-     - 
-     - 
-     - 
-     - 72 s
+     - 911 s
+     - 896 s
+     - 1891 s (gear repeat)
+     -
+     - 3698 s
    * - comparator_offset
-     - 
-     - 
-     - 
-     - 30 × 62 s
-     - 1846 s
+     -
+     -
+     -
+     - 30 × 88 s
+     - 2640 s
+   * - pulse_train_code8
+     - 634 s
+     -
+     -
+     -
+     - 634 s
    * - tau_codes
-     - 53 s
-     - 93 s
-     - 51 s
-     - 30 × 60 s
-     - 1993 s
+     - 143 s
+     - 299 s
+     - 116 s
+     -
+     - 557 s
    * - tau_drift
-     - 54 s
-     - 62 s
-     - 55 s
-     - 
-     - 171 s
+     - 184 s
+     - 170 s
+     - 179 s
+     -
+     - 533 s
    * - model_params
-     - 84 s
-     - 122 s
-     - 80 s
-     - 
-     - 286 s
-   * - comparator_decide
-     - 32 s
-     - 117 s
-     - 29 s
-     - 
-     - 178 s
+     - 158 s
+     - 238 s
+     - 137 s
+     -
+     - 533 s
+   * - static_power
+     - 187 s
+     - 167 s
+     - 159 s
+     -
+     - 514 s
    * - ctrl_sequence
-     - 70 s
-     - 82 s
-     - 71 s
-     - 
-     - 223 s
+     - 129 s
+     - 156 s
+     - 123 s
+     -
+     - 409 s
+   * - comparator_decide
+     - 40 s
+     - 191 s
+     - 47 s
+     -
+     - 279 s
+   * - tau_drift_top_trim
+     -
+     -
+     - 183 s
+     -
+     - 183 s
    * - servo_loop
-     - 12 s
-     - 36 s
-     - 11 s
-     - 
-     - 59 s
-   * - servo_startup
-     - 14 s
-     - 14 s
-     - 13 s
-     - 
-     - 41 s
+     - 24 s
+     - 91 s
+     - 28 s
+     -
+     - 143 s
    * - leak_dc
-     - 8 s
+     - 23 s
+     - 73 s
+     - 20 s
+     -
+     - 116 s
+   * - servo_startup
+     - 24 s
      - 25 s
-     - 8 s
-     - 
-     - 41 s
-   * - noise_membrane, noise_comparator
-     - 4 s
-     - 22 s
-     - 5 s
-     - 
-     - 31 s
-   * - input_charge
-     - 10 s
-     - 11 s
-     - 10 s
-     - 
-     - 31 s
+     - 21 s
+     -
+     - 70 s
    * - logic_flow (no corners)
+     - 66 s
+     -
+     -
+     -
+     - 66 s
+   * - noise_membrane, noise_comparator
+     - 6 s
      - 40 s
-     - 
-     - 
-     - 
-     - 40 s
-   * - faults: input_source_double_width (model_params at every corner), ctrl_short_hold_off (logic_bench), replica_without_mid_dummies (servo_loop at every corner)
-     - 
-     - 
-     - 
-     - 
-     - 151 s wall
+     - 8 s
+     -
+     - 53 s
+   * - input_charge
+     - 14 s
+     - 17 s
+     - 12 s
+     -
+     - 43 s
 
-The sum is about 8500 s, 142 CPU-minutes. On 8 cores that is about 18 minutes if the runs pack
-perfectly. The longest single run, model_agreement at slow_cold (652 s, under the 12 minutes that
-the bench is allowed), sets a floor of 11 minutes. The spec rows took 20.4 minutes of wall time.
-On 2 cores the same work would take about 71 minutes, under CI's 120-minute cap.
+The sum is about SUM_CPU s. The first release spent about 8500 s, and release 2 was allowed
+10800 s. model_agreement's 14 us train (design review, DR-25), the trim search in every sample
+and the pulse train's tighter charge tolerance (DR-26) take most of the rise, and the slow and
+loaded runs set the wall time: model_agreement at a corner is the longest single run.
 
 Release
 -------
 
-``signoff run --release`` was run once on each configuration of 1373988 (the revision after the
+For the first release, ``signoff run --release`` was run once on each configuration of 1373988 (the revision after the
 make check above, which adds the stretch row model_agreement_goal and moves the membrane
 capacitance run into lewleak/membrane.py), in the working tree beside the locked limits, so that
 the lock check ran too. The last lines were:

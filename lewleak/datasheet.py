@@ -254,7 +254,8 @@ CHARACTERISTICS = (
     ("Code error after trim", "worst \\|τ(n) n / τ(1) − 1\\|, n = 2 to 8", "tau_trim", "code_error_pct", "%", 1, CORNERS),
     ("Trim current from vmem", "vmem 100 mV above rest, worst of trim 0, default and 63", "tau_trim", "trim_leak_pa", "pA", 1, CORNERS),
     ("Time-constant drift", "−40 to 125 °C against 27 °C, codes 1 and 8", "tau_drift", "drift_pct", "%", 1, CORNERS),
-    ("Time-constant drift at trim 63", "as above", "tau_drift_top_trim", "drift_pct", "%", 1, ("fast_hot",)),
+    ("Time-constant drift at trim 63", "as above, at fast_hot, where the trim leaks most", "tau_drift_top_trim", "drift_pct", "%", 1,
+     ("fast_hot",)),
     ("Membrane capacitance", "code 1, 10 kHz", "tau_codes", "cmem_pf", "pF", 1, CORNERS),
     ("Rest offset", "vmem against vrest at the idle operating point, worst code", "tau_codes", "rest_offset_mv", "mV", 1, CORNERS),
     ("Servo lock error", "M against mid, code 1", "tau_codes", "lock_error_mv", "mV", 1, CORNERS),
@@ -328,8 +329,11 @@ def characteristics(run, leave_out=()):
         if len(corners) == len(CORNERS):
             low, high = min(values.values()), max(values.values())
             cells = [number(low), number(values["tt"]), number(high)]
-        else:
+        elif "tt" in values:
             cells = ["", number(values["tt"]), ""]
+        else:
+            # a row of one extreme corner only, which its conditions name
+            cells = ["", "", number(max(values.values()))]
         view = run.view(bench)
         if bench in MODEL_BENCHES:
             view = "model against %s" % view
