@@ -332,10 +332,10 @@ Time constant over mismatch
 The 30-sample runs at tt belong to the sign-off through tau_trim, which trims each sample at
 27 °C before it measures the eight codes (own rows tau_code1_mismatch, tau_code_error_mismatch,
 trim_tau_code1_mismatch and trim_tau_code8_mismatch). The split of the untrimmed τ(1)'s spread into
-the servo's lock error and the code-1 unit's ratio is in doc/notes/servo_offset_mismatch.rst. No
-sample misses a row.
+the servo's lock error and the code-1 unit's ratio is in doc/notes/servo_offset_mismatch.rst. After
+trim no sample misses a row, and the untrimmed spread misses its own row by 0.01 %.
 
-.. list-table:: tau_trim at tt over the configuration's 30 samples (signoff sim, --samples 30)
+.. list-table:: tau_trim at tt over the configuration's 30 samples, in the make check of 26c261f
    :header-rows: 1
 
    * - Figure
@@ -343,25 +343,25 @@ sample misses a row.
      - Greatest
      - Worst sample
    * - τ(1) untrimmed
-     - 7.621 us
-     - 8.554 us
-     - σ/mean 2.76 %
+     - 7.592 us
+     - 8.530 us
+     - σ/mean 3.01 %, unmet against 3 %
    * - trim code
-     - 22
-     - 34
+     - 23
+     - 35
      -
    * - τ(1) after trim
-     - 8.077 us
-     - 8.188 us
-     - 6
+     - 8.082 us
+     - 8.186 us
+     - 4 and 11
    * - τ(8) after trim
-     - 0.949 us
-     - 0.988 us
-     - 6
+     - 0.946 us
+     - 0.983 us
+     - 13
    * - code error after trim
-     - 2.16 %
-     - 6.64 %
-     - 8
+     - 2.99 %
+     - 7.46 %
+     - 9
 
 An earlier run of 10 samples on the schematic, before the servo pair was resized and before the
 trim, gave σ(τ(1)) of 5.5 % and code errors of 1.1 to 3.9 %.
