@@ -46,11 +46,11 @@ their files within a few seconds and are not timed this way.
      - Mismatch samples at tt
      - Total
    * - model_agreement
-     - MA_TT_CPU
-     - MA_SC_CPU
+     - 2451 s (6c048fe)
+     - 2659 s (6c048fe)
      - 1777 s
      -
-     - MA_TOTAL
+     - 6887 s
    * - tau_trim
      - 108 s
      - 157 s
@@ -154,7 +154,9 @@ their files within a few seconds and are not timed this way.
      -
      - 43 s
 
-The sum is about SUM_CPU s. The first release spent about 8500 s, and release 2 was allowed
+The sum is about 21,700 s. model_agreement at tt and slow_cold is taken from a ``signoff sim`` of
+the same bench on 6c048fe, run beside that revision's ``make check``, because the make check of
+26c261f stopped both at the bench's 30 minutes. The first release spent about 8500 s, and release 2 was allowed
 10800 s. model_agreement's 14 us train (design review, DR-25), the trim search in every sample
 and the pulse train's tighter charge tolerance (DR-26) take most of the rise, and the slow and
 loaded runs set the wall time: model_agreement at a corner is the longest single run.

@@ -315,7 +315,7 @@ the project had not seen, and ``make`` in a fresh clone.
        own corner's parameters (leak_sensitivity_pct).
      - tests/test_model_agreement.py; own rows model_agreement_median_offset (≤ 8 cycles) and
        model_agreement_worst_offset (≤ 17 cycles). In the make check of 26c261f: fast_hot 12 spikes against the model's 13 (8.33 %), median offset 7.0 cycles and
-       worst 18.0, listed as unmet, and the count moved by 7.7 % with G scaled; tt and slow_cold MA_DR.
+       worst 18.0, listed as unmet, and the count moved by 7.7 % with G scaled; at tt and slow_cold (signoff sim on 6c048fe, the same circuits) 0 % with median offsets of 1.0 and 5.0 cycles and worst of 9.0 and 7.0, and the count moved by 8.3 and 9.1 %.
    * - DR-26
      - At slow_cold the pulse train held two spikes 3.33 ns after a falling clock edge, printed
        by a stretch row only.

@@ -29,7 +29,9 @@ phase of the clock.
 
 ## Results
 
-The figures come from the `make check` run of 26c261f in a clean clone (doc/ci_time.rst). The
+The figures come from the `make check` run of 26c261f in a clean clone (doc/ci_time.rst), and
+model_agreement at tt and slow_cold from `signoff sim` on 6c048fe, which gives the bench more
+time and has the same circuits and benches. The
 leak array, replica, servo amplifier, comparator, trim and C_mem (lewleak_core) are simulated from
 the netlist extracted from their drawn layout, and the mirror bank, input stage, reset switch and
 control logic from their schematics. A dash marks a row that the specification holds at typical
@@ -60,15 +62,16 @@ only. The trimmed figures are at the trim code that tau_trim chose at 27 °C for
 | servo phase margin | ≥ 45 ° | 66.1 ° | 55.9 ° | 74.8 ° | servo_loop |
 | servo crossover (own row, held at fast_hot) | ≥ 50 kHz | 140 kHz | 266 kHz | 59.8 kHz | servo_loop |
 | servo start-up from vg = 0 | ≤ 20 us | 7.61 us | 7.48 us | 6.92 us | servo_startup |
-| model spike count (aim 3 %) | ≤ 10 % | MA_TT | MA_SC | 8.33 % | model_agreement |
-| model spike time, median and worst offset (own rows) | ≤ 8, ≤ 17 cycles | MO_TT | MO_SC | 7.0, 18.0 cycles (worst unmet, pending) | model_agreement |
+| model spike count (aim 3 %) | ≤ 10 % | 0 % | 0 % | 8.33 % | model_agreement |
+| model spike time, median and worst offset (own rows) | ≤ 8, ≤ 17 cycles | 1.0, 9.0 cycles | 5.0, 7.0 cycles | 7.0, 18.0 cycles (worst unmet, pending) | model_agreement |
 | logic testbench failures, reset unknowns | 0, 0 | 0, 0 | – | – | logic_bench |
 
 The lower servo gate of the review's finding on headroom is not built yet (signoff/pending): at
 ss, 1.08 V, 125 °C with low-resistance passives the servo's loop gain is 21.7 dB and its crossover
 37.7 kHz. The signed-off state is the last line of `signoff run`, and only SIGNOFF PASS is signed
-off. In the `make check` run of VERDICT_COMMIT the drawn core's configuration ended in SIGNOFF PASS
-and the neuron's in VERDICT_NEURON, with the rows above that are marked unmet on signoff/pending.
+off. In the `make check` of 6c048fe the drawn core's configuration ended in SIGNOFF PASS. The
+neuron's cannot end in SIGNOFF PASS while the rows marked unmet above and the lower servo gate
+stand on signoff/pending (doc/ci_time.rst gives the state that it reached).
 
 The membrane under the standard pulse train at tt, on the core extracted, drawn by `python3 -m
 lewleak.plot` from the train.dat of the same run. The input runs from 50 ns, and rst_n is
