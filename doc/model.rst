@@ -111,10 +111,10 @@ Leak-limited intervals are longer than about 1.3 τ, so a train that holds ten o
 code 8 must be about 14 us long. The first release ran at code 3 and 23 mV on a 7 us train, where
 each spike followed the third pulse after the dead time and the count did not depend on G.
 
-The table gives the runs of ``signoff sim signoff/lewleak.toml model_agreement --corner
-tt,slow_cold,fast_hot -j 3`` on the extracted core, with the model as committed. Wall time is
-that of each corner's whole bench, characterisation included, with the three corners and other
-simulations sharing the machine. The parameters are those of the same runs.
+The table gives the model_agreement runs on the extracted core, with the model as committed:
+fast_hot from the make check of 26c261f, tt and slow_cold from ``signoff sim signoff/lewleak.toml
+model_agreement --corner tt,slow_cold`` on 6c048fe, which has the same circuits and benches. The
+parameters are those of the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +123,10 @@ simulations sharing the machine. The parameters are those of the same runs.
      - Spikes
      - Model spikes
      - count_error_pct
+     - Median offset (cycles)
+     - Worst offset (cycles)
+     - Count change, G × 0.8 or 1.25 (%)
      - Accepted points
-     - Wall time
      - C (pF)
      - G at 50 mV (nS)
      - q (fC)
@@ -132,54 +134,54 @@ simulations sharing the machine. The parameters are those of the same runs.
      - Trip offset (mV)
      - Dead time (ns)
    * - tt
-     - 14
-     - 14
-     - 0
-     - 35315
-     - 547 s
-     - 2.024
-     - 752.4
+     - 12
+     - 12
+     - 0.00
+     - 1.0
+     - 9.0
+     - 8.3
+     - 70711
+     - 1.927
+     - 2005.7
      - 19.88
-     - 0.285
-     - 0.80
+     - 0.709
+     - 0.77
      - 160.0
    * - slow_cold
-     - 13
-     - 14
-     - 7.7
-     - 33692
-     - 593 s
-     - 2.188
-     - 689.4
+     - 11
+     - 11
+     - 0.00
+     - 5.0
+     - 7.0
+     - 9.1
+     - 66840
+     - 2.050
+     - 1838.0
      - 19.82
-     - 0.055
-     - 0.43
+     - 0.125
+     - 0.56
      - 160.0
    * - fast_hot
-     - 14
-     - 14
-     - 0
-     - 35958
-     - 542 s
-     - 1.860
-     - 833.7
-     - 19.96
-     - 3.082
-     - 0.78
+     - 12
+     - 13
+     - 8.33
+     - 7.0
+     - 18.0
+     - 7.7
+     - 72004
+     - 1.803
+     - 2215.3
+     - 19.97
+     - 7.900
+     - 1.05
      - 160.0
 
-No run had a stray event or a repeated attempt. The row is met at every corner, and the 3 % aim
-is missed at slow_cold by one spike.
-
-The first two spikes at tt and the first at fast_hot fall in the same clock cycle in both
-records. At slow_cold the first spike comes one cycle late: vmem stood 3.7 mV above the trip
-point at the falling edge 4 ns after the third pulse ended, and the comparator decided no. The
-comparator follows a 10 mV step more slowly at slow_cold than the trip ramp of 20 mV/us can show. Later spikes drift apart by a few
-cycles, because a spike one cycle earlier or later moves the end of the hold against the next
-pulse. Two effects that the model leaves out were seen in the waveforms. A pulse that arrives
-while the reset switch is closed lifts vmem by up to 5 mV across the switch at fast_hot, and
-part of that is left when the switch opens. The clock couples about 1 mV into vmem with the
-opposite sign on each half cycle. Either can move a decision near the trip point by a cycle.
+No run had a stray event or a repeated attempt. At fast_hot the model gave one spike more than
+the transistors, 8.3 % against the 10 % of the locked row and the 3 % aim, and its worst spike
+lay 18 cycles from the transistors' nearest, over the 17 of the own row, which is listed as unmet.
+With its own corner's parameters the model's count moved by 7.7 to 9.1 % with G scaled by 0.8 or 1.25
+at every corner, less than the 18 % of the typical parameters in the unit test, because each
+corner's q/C and trip offset shift where V∞ lies against the threshold.
 
 Records from the model
 ----------------------
