@@ -22,7 +22,7 @@ Measured wall time
        bench's 30 minutes.
      - 2905 s (48.4 minutes)
    * - ``.ci/run`` in a clean clone of 6c048fe (the bench allowed 60 minutes)
-     - WALL_3
+     - not measured: the machine was restarted before the run ended
 
 The 30 minutes of the CI budget are not met. The neuron's configuration alone takes longer,
 because release 2 added about twice the CPU time that the budget allowed (below).
