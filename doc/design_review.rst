@@ -406,9 +406,11 @@ Findings of the review of the release-2 plan
    * - DR-34
      - A five-bit trim had a 2.3 % step, and its middle code missed τ(8) at tt.
      - serious
-     - Six bits of about 18.8 fF (1.24 % of C at code 0); the default code 28 gives 2.03 pF on the
-       extracted core.
-     - tau_codes at the default code in the make check of 26c261f: τ(1) 8.06 us and τ(8) 0.954 us at tt, 2.03 pF. tau_trim
+     - Six bits of about 18.8 fF (1.24 % of C at code 0). The default code 28 gave 2.03 pF on the
+       extracted core, and code 30 (2.07 pF) is now the default, which centres τ(1) and τ(8) at
+       tt (doc/open_rows.rst).
+     - tau_codes at code 28 in the make check of 26c261f: τ(1) 8.06 us and τ(8) 0.954 us at tt,
+       2.03 pF, and at code 30 in a signoff sim at tt: 8.21 us, 0.973 us and 2.068 pF. tau_trim
        prints the code and C, 1.505 pF at code 0 and 2.689 pF at code 63 at tt.
    * - DR-35
      - τ(1)/τ(8) could fall below 8 × (1 + step), so no trim code held both range rows.

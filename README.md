@@ -34,15 +34,16 @@ model_agreement at tt and slow_cold from `signoff sim` on 6c048fe, which gives t
 time and has the same circuits and benches. The
 leak array, replica, servo amplifier, comparator, trim and C_mem (lewleak_core) are simulated from
 the netlist extracted from their drawn layout, and the mirror bank, input stage, reset switch and
-control logic from their schematics. A dash marks a row that the specification holds at typical
-only. The trimmed figures are at the trim code that tau_trim chose at 27 °C for each corner (29,
+control logic from their schematics. The three rows at the default trim come from `signoff sim`
+of tau_codes at the three corners with the default code moved from 28 to 30 (doc/open_rows.rst).
+A dash marks a row that the specification holds at typical only. The trimmed figures are at the trim code that tau_trim chose at 27 °C for each corner (29,
 11 and 53).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| τ at code 1, default trim | ≥ 8 us | 8.06 us | – | – | tau_codes |
-| τ at code 8, default trim | ≤ 1 us | 0.954 us | – | – | tau_codes |
-| code error, default trim | ≤ 10 % | 5.25 % | 8.24 % | 2.49 % | tau_codes |
+| τ at code 1, default trim | ≥ 8 us | 8.21 us | – | – | tau_codes |
+| τ at code 8, default trim | ≤ 1 us | 0.973 us | – | – | tau_codes |
+| code error, default trim | ≤ 10 % | 5.17 % | 8.14 % | 2.46 % | tau_codes |
 | τ at code 1 after trim (own row) | 8.0 to 8.3 us | 8.13 us | 8.10 us | 8.10 us | tau_trim |
 | τ at code 8 after trim (own row) | ≤ 1 us | 0.963 us | 0.918 us | 0.993 us | tau_trim |
 | code error after trim (own row) | ≤ 10 % | 5.21 % | 9.40 % | 1.96 % | tau_trim |
@@ -83,8 +84,9 @@ The datasheet (doc/datasheet.rst) gives the ports, operating conditions, the tri
 and procedure, every block's figures over the three corners, the mismatch statistics, noise
 estimates and energy per spike. The behavioural model and its agreement with the transistors are
 described in doc/model.rst, the one-off runs at the 32 crossings of the specification's ranges in
-doc/one_off_runs.rst, the review findings with their runs in doc/design_review.rst, and the wall
-and CPU time of `make check` in doc/ci_time.rst.
+doc/one_off_runs.rst, the review findings with their runs in doc/design_review.rst, the attempts
+on every row still on signoff/pending in doc/open_rows.rst, and the wall and CPU time of `make
+check` in doc/ci_time.rst.
 
 ## Commands
 
@@ -110,12 +112,12 @@ and CPU time of `make check` in doc/ci_time.rst.
 | circuits/ | one hand-written subcircuit a block; lewleak_neuron.sp is the top |
 | rtl/ | the control logic (lewleak_ctrl.sv) and its two testbenches |
 | flow/ | the logic's netlist script and its OpenROAD flow (config.mk, SDC, logic_flow.py) |
-| benches/ | ngspice decks and Python command benches, tau_trim among them |
+| benches/ | ngspice decks and Python command benches, tau_trim among them, and the configurations of the one-off runs (crossings.toml, gate_kick.toml, model_variants.toml) |
 | lewleak/ | measurements, the ngspice driver, the stimulus, the behavioural model and its characterisation, and the datasheet's generator |
 | layout/ | the core's layout script, its rule script and its picture's script |
 | signoff/ | the sign-off configurations (lewleak.toml for the neuron, lewleak_core.toml for the drawn core), the locked limits and the pending list |
 | tests/ | unit tests; tests/faults holds the planted faults, each a patch that `signoff run` applies to a copy |
-| doc/ | the datasheet, the model's description, the design review, CI time, one-off runs and the design notes (doc/notes/index.rst) |
+| doc/ | the datasheet, the model's description, the design review, the open rows, CI time, one-off runs and the design notes (doc/notes/index.rst) |
 
 ## Tools
 
