@@ -53,7 +53,7 @@ def neuron_netlist(reset_open):
     return text
 
 
-def run(name, body, temp=None, cells=None, top=True, reset_open=False, timeout=1800, neuron=None):
+def run(name, body, temp=None, cells=None, top=True, reset_open=False, neuron=None):
     """Write and run deck NAME.sp; body holds the circuit and a .control block.
 
     temp replaces the corner's temperature; cells replaces the text of the
@@ -88,11 +88,7 @@ def run(name, body, temp=None, cells=None, top=True, reset_open=False, timeout=1
     deck = directory / (name + ".sp")
     deck.write_text("%s\n%s\n%s\n%s\n.end\n" % (name, header, includes, body))
     log = directory / (name + ".log")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError("%s timed out" % name)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     bad = re.search(r"^.*(error|aborted|timestep too small|singular matrix).*$", text, re.I | re.M)
@@ -122,7 +118,7 @@ CLOCKED_ATTEMPTS = (
 ClockedRun = namedtuple("ClockedRun", "log step_limit accepted_points")
 
 
-def run_clocked(name, body, stop, timeout=2700, attempts=CLOCKED_ATTEMPTS, **copies):
+def run_clocked(name, body, stop, attempts=CLOCKED_ATTEMPTS, **copies):
     """Run a whole-neuron transient with its clock running; body's .control holds {tran}.
 
     The first attempt is trapezoidal at reltol 1e-3. A step across the latch's firing decision
@@ -142,7 +138,7 @@ def run_clocked(name, body, stop, timeout=2700, attempts=CLOCKED_ATTEMPTS, **cop
         text = ".option %s %s\n%s" % (options, NODE_SHUNT, body)
         text = text.replace("{tran}", "tran 0.5n %g 0 %g\nrusage accept" % (stop, step))
         try:
-            log = run(deck, text, timeout=timeout, **copies)
+            log = run(deck, text, **copies)
             return ClockedRun(log, step, spent + accepted_points(log))
         except SimulationError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(attempts):

@@ -41,7 +41,7 @@ def run_folder(tmp_path, monkeypatch):
 def fake_runs(monkeypatch, folder, outcomes):
     decks = []
 
-    def run(name, body, timeout):
+    def run(name, body, **copies):
         decks.append(body)
         failure, points = outcomes[len(decks) - 1]
         log = "Accepted timepoints = %d\n" % points
