@@ -11,15 +11,20 @@ C_MEM = 2e-12
 G_UNIT = 250e-9
 CHARGE = 20e-15
 
-# connected units, input rate, window and release of rst_n of each case; every window holds at
-# least 8 spikes
+# at fast_hot the code-2 train's trapezoidal attempt stopped on a firing decision, and the gear
+# repeat took it over its row's point count. A lightly damped rule (xmu 0.45) steps through that
+# decision (design note "Step control of the code-2 pulse train")
+CODE2_ATTEMPTS = ((1e-9, spice.CLOCKED_ATTEMPTS[0][1] + " xmu=0.45"),) + spice.CLOCKED_ATTEMPTS[1:]
+
+# connected units, input rate, window, release of rst_n and step control of each case; every
+# window holds at least 8 spikes
 CASES = {
-    "code2": (2, 10e6, 12.4e-6, 500e-9),
+    "code2": (2, 10e6, 12.4e-6, 500e-9, CODE2_ATTEMPTS),
     # at 10 MHz code 8 would settle at 0.1 V and never fire, so the input runs at 20 MHz
     # (0.2 V asymptote) and each spike still steps vmem down by the full 100 mV that kicks vg;
     # rst_n rises 0.7 ns after the middle of a rising clock edge, inside the first
     # synchroniser flip-flop's setup and hold window
-    "code8": (8, 20e6, 8.4e-6, 505.7e-9),
+    "code8": (8, 20e6, 8.4e-6, 505.7e-9, spice.CLOCKED_ATTEMPTS),
 }
 
 # the input runs for five pulses at 10 MHz before rst_n is released, so that the membrane
@@ -28,7 +33,7 @@ INPUT_START = 50e-9
 
 
 def main(case):
-    units, rate, stop, release = CASES[case]
+    units, rate, stop, release, attempts = CASES[case]
     vdd = spice.corner()["vdd"]
     body = stimulus.running_neuron(units, rate, above_rest=THRESHOLD, release=release,
                                    input_delay=INPUT_START) + """
@@ -40,7 +45,7 @@ save spike xneuron.vmem xneuron.mem_rst vdd#branch
 wrdata train.dat v(spike) v(xneuron.vmem) v(xneuron.mem_rst) vdd#branch
 .endc
 """
-    run = spice.run_clocked("train", body, stop)
+    run = spice.run_clocked("train", body, stop, attempts=attempts)
     table = spice.read_table(spice.corner()["dir"] / "train.dat")
     time = table["time"]
     in_reset = time < release
