@@ -100,7 +100,11 @@ is given.
        trapezoidal attempt)
    * - :doc:`clocked_charge_tolerance`
      - clocked benches
-     - holds, with the clock wire's load of :doc:`clock_wire_load`
+     - holds, with the clock wire's load of :doc:`clock_wire_load`. The code-2 pulse train adds
+       xmu 0.45 to its trapezoidal attempt (:doc:`clocked_step_control`)
+   * - :doc:`clocked_step_control`
+     - code-2 pulse train
+     - holds
    * - :doc:`clock_wire_load`
      - neuron netlist
      - holds
