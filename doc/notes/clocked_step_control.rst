@@ -143,5 +143,5 @@ The code-8 train with xmu 0.45 (the bench's code-8 case given this step control 
 runs) went through at tt with 28754 points, no stray event and a law error of 4.77 %, but at
 slow_cold it gave 5 spikes with 3 stray events and a missed reset in 27595 points. The code-8
 train, static_power, model_agreement and trim_pins therefore keep their own step control. Which
-decision stops a run still moves with every change of the netlist, and the row pulse_train_points fails a change that falls back on the gear
-repeat.
+decision stops a run still moves with every change of the netlist, and the row pulse_train_points
+fails a change that falls back on the gear repeat.
