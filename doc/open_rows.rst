@@ -2,7 +2,8 @@ Open rows
 =========
 
 A row that is not met stays on signoff/pending with its best figure, and ``make check`` prints the
-list. This page keeps the attempts made on each such row, with the run that gave each figure.
+list. This page keeps the attempts made on each such row, with the run that gave each figure, and
+on the two rows that left the list last (the code-8 law error and the pulse train's time points).
 Study runs of one bench were made with ``signoff sim CONFIGURATION BENCH --corner CORNER
 --samples 0`` on the revision named.
 
@@ -56,7 +57,8 @@ the dummies stand in for more than the units' channel charge (design note "Dummi
 plan's channel estimate"), and 1 % more is enough for the 17th pulse to be needed. Code 28 put τ(1)
 at tt 0.75 % over the specification's 8 us and τ(8) 4.6 % under its 1 us. The default code is now
 30, which puts both 2.6 to 2.7 % inside their limits at tt (tau_codes at tt: τ(1) 8.21 us, τ(8)
-0.973 us, 2.068 pF at code 1 and 1.964 pF at code 8) and gives the code-8 interval 1.54 %. The
+0.973 us, 2.068 pF at code 1 and 1.964 pF at code 8) and gives the code-8 interval 1.54 %, so
+the row has left the list. The
 trimmed figures do not depend on the default code, because tau_trim picks its code from the τ(1)
 measured there.
 
@@ -175,10 +177,12 @@ Time points of the fast, hot pulse train (pulse_train_points)
 -------------------------------------------------------------
 
 The row bounds the accepted time points of the code-2 pulse train at 50000. At fast_hot the
-trapezoidal first attempt stops with a timestep failure at a clock edge near 5.38 us, and the gear
-repeat runs the train through, so the two attempts together accept 75569 points (make check of
-26c261f). The earlier studies of the clocked runs' step control are in the design notes
-"Whole-neuron runs stopped at clock edges" and "Logic state jumps in clocked runs".
+trapezoidal first attempt stopped with a timestep failure at a clock edge near 5.38 us, and the gear
+repeat ran the train through, so the two attempts together accepted 75569 points (make check of
+26c261f). The code-2 train's first attempt now adds xmu 0.45 to the trapezoidal rule, and the three
+corners run through at their first attempt with 39793, 38681 and 39250 points at tt, slow_cold and
+fast_hot, no stray event and no early spike (design note "Step control of the code-2 pulse
+train"), so the row has left the list.
 
 Servo gate (servo_gate)
 -----------------------
@@ -186,3 +190,39 @@ Servo gate (servo_gate)
 The range bit of the design note "Lowering the servo gate" is not in the signed-off circuit, so at
 ss, 1.08 V, 125 °C with rppd bcs the gate still needs 0.936 V, with 21.7 dB of loop gain and
 37.7 kHz of crossover against 30 dB and 50 kHz.
+
+A first cut of the range bit was built and drawn on a copy of the core: units of seven 0.15 um ×
+9.6 um segments with a 0.3 um / 0.13 um switch across the two at the source end, and a sense that
+compares vg with a diode of unit segments on vrest fed by (vtop − vrest) across 200 kΩ of rppd,
+about 3.2 uA in all. The core's DRC and LVS passed, and leak_dc and servo_loop gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range bit
+     - vg
+     - Spread from rest
+     - Loop gain
+     - Crossover
+   * - ss_1v08_125_bcs, schematic and drawn core
+     - set
+     - 0.838 V
+     - 14.2 %
+     - 38.9 dB
+     - 71.6 kHz (drawn)
+   * - ff_1v32_m40_wcs, schematic and drawn core
+     - clear
+     - –
+     - 31.7 %
+     - 63.8 dB
+     - 267 kHz (drawn)
+
+On the schematic every one of the 32 crossings met vg, 32 % and 30 dB with 50 kHz. It is not
+taken into the product for three faults. tau_codes at fast_hot stopped on a singular matrix at its
+rest operating point, so that corner has no time constants. The sense's two margins sum to only 10
+to 19 mV at the hot crossings with high-resistance passives, against about 80 mV aimed at, and at
+slow_cold τ(1) at 50 °C came out 7 % over its 27 °C figure, which points to the bit changing state
+inside the decay. τ(8) falls about 5 % when the bit sets, and tau_drift rose from 0.51 % to 5.3 % at
+tt and to 7.34 % at slow_cold, inside the 15 % limit and close to the 8 % stretch aim. The sense's
+hysteresis and the match of array and replica in both states are the next steps.

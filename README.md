@@ -35,7 +35,9 @@ time and has the same circuits and benches. The
 leak array, replica, servo amplifier, comparator, trim and C_mem (lewleak_core) are simulated from
 the netlist extracted from their drawn layout, and the mirror bank, input stage, reset switch and
 control logic from their schematics. The three rows at the default trim come from `signoff sim`
-of tau_codes at the three corners with the default code moved from 28 to 30 (doc/open_rows.rst).
+of tau_codes at the three corners with the default code moved from 28 to 30, the code-8 law error
+from pulse_train_code8 at tt at code 30, and the code-2 pulse train's rows from `signoff sim` with
+its present step control (design note "Step control of the code-2 pulse train").
 A dash marks a row that the specification holds at typical only. The trimmed figures are at the trim code that tau_trim chose at 27 °C for each corner (29,
 11 and 53).
 
@@ -54,11 +56,11 @@ A dash marks a row that the specification holds at typical only. The trimmed fig
 | τ drift at trim 63 (own row) | ≤ 15 % | – | – | 0.56 % | tau_drift_top_trim |
 | conductance spread from rest | ≤ 35 % | 22.0 % | 32.0 % | 12.7 % | leak_dc |
 | comparator offset σ, 30 samples | ≤ 5 mV | 0.95 mV | – | – | comparator_offset |
-| law error at code 2 | ≤ 25 % | 1.85 % | (6.81 %) | (5.78 %) | pulse_train |
-| inter-spike interval | ratio 0.7 to 1.3 | 1.335 us | 1.400 us | 1.235 us | pulse_train |
+| law error at code 2 | ≤ 25 % | 0.06 % | (6.81 %) | (5.78 %) | pulse_train |
+| inter-spike interval | ratio 0.7 to 1.3 | 1.310 us | 1.400 us | 1.235 us | pulse_train |
 | spikes in the window, missed resets, stray events | ≥ 8, 0, 0 | 9, 0, 0 | 8, 0, 0 | 9, 0, 0 | pulse_train |
-| law error at code 8, 20 MHz input (own row) | ≤ 3 % | 6.23 % (unmet, pending) | – | – | pulse_train_code8 |
-| pulse train's accepted time points (own row) | ≤ 50000 | 38955 | 38290 | 75569 (unmet, pending) | pulse_train |
+| law error at code 8, 20 MHz input (own row) | ≤ 3 % | 1.54 % | – | – | pulse_train_code8 |
+| pulse train's accepted time points (own row) | ≤ 50000 | 39793 | 38681 | 39250 | pulse_train |
 | static power | ≤ 50 uW (goal 20 uW at tt) | 22.9 uW | 18.8 uW | 31.3 uW | static_power |
 | servo phase margin | ≥ 45 ° | 66.1 ° | 55.9 ° | 74.8 ° | servo_loop |
 | servo crossover (own row, held at fast_hot) | ≥ 50 kHz | 140 kHz | 266 kHz | 59.8 kHz | servo_loop |
