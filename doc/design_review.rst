@@ -328,8 +328,9 @@ the project had not seen, and ``make`` in a fresh clone.
      - Own rows pulse_train_stray_events, pulse_train_code8_stray_events,
        model_agreement_stray_events and static_power_stray_events at every corner that each bench
        runs. In the make check of 26c261f every clocked run gave 0. The pulse train at fast_hot took 75569 points after
-       its trapezoidal attempt stopped at clk, listed as unmet against 50000; tt took 38955 and
-       slow_cold 38290.
+       its trapezoidal attempt stopped at clk. With xmu 0.45 in the code-2 train's first attempt
+       (design note "Step control of the code-2 pulse train") the three corners took 39793,
+       38681 and 39250 points at tt, slow_cold and fast_hot with no stray event.
    * - DR-27
      - At ss, 1.08 V, 125 °C, rppd bcs the gate needs 0.936 V and the loop gain falls to 21.7 dB;
        leak_dc started 5 mV above rest.
@@ -422,7 +423,8 @@ Findings of the review of the release-2 plan
    * - DR-36
      - No width of the servo's output source restores its gain at the hot crossing.
      - serious
-     - Taken with DR-27: the range bit is chosen and not built.
+     - Taken with DR-27: the range bit is chosen. A first cut met the gate, gain and crossover
+       at the hot crossing and is not taken into the product (doc/open_rows.rst, "Servo gate").
      - servo_gate in signoff/pending.
    * - DR-37
      - The routed logic's LVS needs the flow's final netlist.
