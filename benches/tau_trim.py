@@ -9,20 +9,44 @@ TRIM_TEMPERATURE = 27
 TRIM = Path(__file__).resolve().parents[1] / "circuits" / "lewleak_trim.sp"
 
 
+def _own(temp):
+    # the corner's own temperature is passed as None, so that its runs keep their plain names
+    return None if temp == spice.corner()["temp"] else temp
+
+
 class Decays:
-    """Fitted tau by code, trim and temperature, each decay simulated once."""
+    """Fitted tau by code, trim and temperature, each decay simulated once.
+
+    The decays of one trim and temperature share a run. The first run at each temperature takes
+    codes 1 and 8 from scratch and keeps their end states, which start every later operating point
+    at that temperature, so that only those two go through gmin stepping.
+    """
 
     def __init__(self):
         self.found = {}
+        self.starts = {}
+
+    def run(self, codes, word, temp=None):
+        temp = _own(temp)
+        wanted = [units for units in codes if (units, word, temp) not in self.found]
+        if temp not in self.starts and 1 in wanted and 8 in wanted:
+            self._measure((1, 8), word, temp, keep_ends=True)
+            ends = [membrane.decay_name(units, temp, word) for units in (1, 8)]
+            self.starts[temp] = membrane.start(ends, "start" + membrane.suffix(temp))
+            wanted = [units for units in wanted if units not in (1, 8)]
+        if wanted:
+            self._measure(wanted, word, temp, start=self.starts.get(temp))
+
+    def _measure(self, codes, word, temp, **options):
+        name = "decays%s%s" % ("".join(str(units) for units in codes), membrane.suffix(temp, word))
+        for units, (tau, _) in membrane.decays(name, codes, temp, word, **options).items():
+            self.found[(units, word, temp)] = tau
 
     def __call__(self, units, word, temp=None):
-        # the corner's own temperature is passed as None, so that its runs keep their plain names
-        if temp == spice.corner()["temp"]:
-            temp = None
-        key = (units, word, temp)
-        if key not in self.found:
-            self.found[key] = membrane.decay(units, temp, word)[0]
-        return self.found[key]
+        temp = _own(temp)
+        if (units, word, temp) not in self.found:
+            self.run([units], word, temp)
+        return self.found[(units, word, temp)]
 
 
 def search(tau):
@@ -30,6 +54,7 @@ def search(tau):
 
     Returns (untrimmed taus, chosen code, tau(1) at 27 C at that code).
     """
+    tau.run((1, 8), stimulus.DEFAULT_TRIM, TRIM_TEMPERATURE)
     untrimmed = {units: tau(units, stimulus.DEFAULT_TRIM, TRIM_TEMPERATURE) for units in (1, 8)}
     target = membrane.trim_aim(untrimmed[1], untrimmed[8])
     word = membrane.trim_pick(untrimmed[1], stimulus.DEFAULT_TRIM, target)
@@ -79,13 +104,15 @@ def trim_leak():
 def main():
     tau = Decays()
     untrimmed, word, searched = search(tau)
+    tau.run(range(1, 9), word)
     taus = {units: tau(units, word) for units in range(1, 9)}
+    cmem = membrane.capacitances(1, "cmem", {"cmem_trim": word, "cmem_bottom": 0, "cmem_top": membrane.TOP_TRIM})
 
     spice.report(
         trim_code=word,
-        cmem_pf=membrane.capacitance(1, "cmem_trim", trim_word=word) * 1e12,
-        cmem_bottom_pf=membrane.capacitance(1, "cmem_bottom", trim_word=0) * 1e12,
-        cmem_top_pf=membrane.capacitance(1, "cmem_top", trim_word=membrane.TOP_TRIM) * 1e12,
+        cmem_pf=cmem["cmem_trim"] * 1e12,
+        cmem_bottom_pf=cmem["cmem_bottom"] * 1e12,
+        cmem_top_pf=cmem["cmem_top"] * 1e12,
         untrimmed_tau_code1_us=untrimmed[1] * 1e6,
         untrimmed_tau_code8_us=untrimmed[8] * 1e6,
         search_tau_code1_us=searched * 1e6,
