@@ -63,9 +63,13 @@ cwibpre ib_pre vss 5f
 cwibsrv ib_srv vss 5f
 cwcmp cmp vss 5f
 
+* The run stops once q has fallen below 0.3 V, under half the lowest supply, because no figure
+* reads past the downward trip. The clock edges set the step by truncation error, and a 2 ns limit
+* takes fewer points only in the quiet half-cycles between them.
 .control
 save v(vmem) v(q) v(vdd)
-tran 0.05n 1.633u 0 0.5n
+stop when time > 0.967u when v(q) < 0.3
+tran 0.05n 1.633u 0 2n
 meas tran supply find v(vdd) at=100n
 let vhalf = supply / 2
 meas tran tup when v(q)=$&vhalf rise=1 td=0.2u
