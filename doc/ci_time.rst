@@ -161,6 +161,255 @@ the same bench on 6c048fe, run beside that revision's ``make check``, because th
 and the pulse train's tighter charge tolerance (DR-26) take most of the rise, and the slow and
 loaded runs set the wall time: model_agreement at a corner is the longest single run.
 
+Mismatch benches
+----------------
+
+tau_trim and comparator_offset run once for each of the 30 mismatch samples, and so took about
+6500 s of the sum above. tau_trim now runs the decays of one trim and temperature in one ngspice
+job, with the code sources altered between the transients, and starts every operating point after
+the first two at each temperature from a shared nodeset (design note "Shared starting point of the
+trim decays"). Its three capacitances share one job as well. The nominal run at tt then takes five
+jobs in place of fourteen, and five operating points from scratch in place of thirteen. The transients
+themselves keep their τ/100 step limit and take most of what is left. comparator_offset stops its
+transient once q has fallen after the downward trip, which no figure reads past, and lets the clock
+edges set its steps under a 2 ns limit in place of 0.5 ns. At tt its transient then accepts 6112
+points with 27040 Newton iterations, against 9164 and 37079 (ngspice ``rusage`` on the bench's
+deck).
+
+Both benches were run before (c377a5b) and after the change with ``signoff sim
+signoff/lewleak.toml BENCH --corner CORNER --samples N``, at tt, slow_cold and fast_hot with
+``--samples 0`` for tau_trim, at tt with ``--samples 0`` for comparator_offset, and at tt with
+``--samples 3`` for both (the same fixed seeds). The tables give every printed figure, with an
+arrow where the two runs differ in the sixth digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - sample 1
+     - sample 2
+     - sample 3
+   * - trim_code
+     - 29
+     - 11
+     - 53
+     - 33
+     - 32
+     - 28
+   * - cmem_pf
+     - 2.04937
+     - 1.85205
+     - 2.28127
+     - 2.12952
+     - 2.10988
+     - 2.0292
+   * - cmem_bottom_pf
+     - 1.50531
+     - 1.62606
+     - 1.38282
+     - 1.50773
+     - 1.50534
+     - 1.50271
+   * - cmem_top_pf
+     - 2.68947
+     - 2.92864
+     - 2.44885
+     - 2.69156
+     - 2.68993
+     - 2.68724
+   * - untrimmed_tau_code1_us
+     - 8.05557
+     - 9.72814
+     - 6.55111
+     - 7.77656
+     - 7.82632
+     - 8.14243
+   * - untrimmed_tau_code8_us
+     - 0.954118
+     - 1.12355
+     - 0.798241
+     - 0.924281
+     - 0.933832 → 0.933824
+     - 0.947239
+   * - search_tau_code1_us
+     - 8.13099
+     - 8.06238
+     - 8.13344
+     - 8.16455
+     - 8.1458 → 8.14708
+     - 8.14243
+   * - tau_code1_us
+     - 8.13099
+     - 8.10223
+     - 8.10116
+     - 8.16455
+     - 8.1458 → 8.14708
+     - 8.14243
+   * - tau_code8_us
+     - 0.96341
+     - 0.917551
+     - 0.992833
+     - 0.972724
+     - 0.974011 → 0.97402
+     - 0.947239
+   * - tau_ratio
+     - 8.43981
+     - 8.83028
+     - 8.15964
+     - 8.39349
+     - 8.36315 → 8.36439
+     - 8.59596
+   * - code_error_pct
+     - 5.21108
+     - 9.4026
+     - 1.95644
+     - 4.68808 → 4.68807
+     - 4.34232 → 4.35642
+     - 6.93302 → 6.93303
+   * - trim_leak_pa
+     - 4.4257
+     - 0.268414
+     - 34.8438
+     - 4.68712
+     - 4.99261
+     - 4.8588
+   * - tau_code2_us
+     - 4.03382
+     - 3.99263
+     - 4.05557
+     - 4.05572 → 4.05573
+     - 4.05129 → 4.05165
+     - 3.96135
+   * - tau_code3_us
+     - 2.66675
+     - 2.62138
+     - 2.6983
+     - 2.67807
+     - 2.69612 → 2.69626
+     - 2.63107
+   * - tau_code4_us
+     - 1.98579
+     - 1.93843
+     - 2.02174
+     - 1.99689
+     - 2.00751 → 2.00756
+     - 1.94803
+   * - tau_code5_us
+     - 1.57443
+     - 1.5259
+     - 1.60856
+     - 1.58705
+     - 1.58504 → 1.58506
+     - 1.55732
+   * - tau_code6_us
+     - 1.30384
+     - 1.25543
+     - 1.33729
+     - 1.31516
+     - 1.3134 → 1.31341
+     - 1.28412
+   * - tau_code7_us
+     - 1.10925
+     - 1.06171
+     - 1.14029 → 1.14028
+     - 1.11898
+     - 1.12101
+     - 1.0937
+
+In sample 2, τ(1) at trim 32 moved by 0.016 % and the code error with it, from 4.342 to 4.356 %.
+The same move follows from a nodeset of one logic node at its own operating value, so it is the
+numerical resolution of that decay and not a change of the circuit's state (design note "Shared
+starting point of the trim decays"). Every other τ moved by less than 0.01 %, well inside the
+0.2 % that a τ may move between the two runs, and no trim code moved.
+
+comparator_offset moved only in sample 3, by 0.1 µV in offset and 0.2 µV in hysteresis, where
+0.05 mV is allowed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - sample 1
+     - sample 2
+     - sample 3
+   * - supply
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+   * - tup
+     - 6.50825e-07
+     - 6.70825e-07
+     - 7.1081e-07
+     - 6.10819e-07
+   * - tdown
+     - 1.3508e-06
+     - 1.3308e-06
+     - 1.29079e-06
+     - 1.39079e-06
+   * - vup
+     - 0.250636
+     - 0.250942
+     - 0.251538
+     - 0.250038
+   * - vdown
+     - 0.249601
+     - 0.249907
+     - 0.250505
+     - 0.249002
+   * - offset_mv
+     - 0.1186
+     - 0.4241
+     - 1.02125
+     - -0.4802 → -0.4801
+   * - hysteresis_mv
+     - 1.0352
+     - 1.0352
+     - 1.0335
+     - 1.0356 → 1.0354
+
+The CPU times below are the user time of each ``signoff sim`` with its children, from
+``/usr/bin/time``, on this machine while other runs kept it at a load of about 8 to 10. The runs
+with three samples also run the nominal tt sample of tau_trim. The runs before with three samples
+ran two samples at a time (``-j 2``) and the runs after one at a time, which loads the machine
+differently, so the figures carry some tens of percent of scatter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - tau_trim, tt
+     - 142 s
+     - 121 s
+   * - tau_trim, slow_cold
+     - 269 s
+     - 226 s
+   * - tau_trim, fast_hot
+     - 208 s
+     - 136 s
+   * - tau_trim, tt with three samples (four runs)
+     - 827 s
+     - 517 s
+   * - comparator_offset, tt
+     - 115 s
+     - 103 s
+   * - comparator_offset, tt with three samples
+     - 389 s
+     - 273 s
+
+The runs with one sample and with three disagree on the size of the saving, so it is better taken
+from what each run no longer does. A tau_trim sample at tt spends about a quarter less, from the
+nine netlist readings of about 3 s and the eight operating points from scratch that it saves,
+which comes to about 1100 s over the 30 samples. comparator_offset needs 27 % fewer Newton
+iterations, about 700 s over its 30 samples. Together that is about a tenth of the 21,700 s
+above, and the sum stays far over the 10,800 s of the budget.
+
 Release
 -------
 

@@ -70,6 +70,9 @@ is given.
    * - :doc:`decay_latch_reset`
      - decay benches
      - holds
+   * - :doc:`decay_shared_start`
+     - trim decays
+     - holds
    * - :doc:`core_layout_first_drc`
      - core layout
      - holds
