@@ -20,3 +20,12 @@ its own nodeset, from its first job, which runs codes 1 and 8.
 The decay's step limit stays at τ/100. At τ/50 the fitted τ(1) at tt rose by 0.046 %, and at τ/25
 by 0.24 %, because the integration error of the decay grows with the step. Such a shift can move
 the trim search's pick by a code in a sample that lies near a half step.
+
+In sample 2 of ``signoff sim signoff/lewleak.toml tau_trim --corner tt --samples 3``, τ(1) at trim
+32 read 8.14708 us with the shared nodeset and 8.1458 us from scratch, 0.016 %. A nodeset of one
+logic node, xneuron.xctrl.x_17_.net2, at its own operating value of 1.2 V gave the same 8.14708 us.
+The two starts agree to 1.4 nV on the servo gate vg, but vg ends the decay 7.7 µV apart and the
+fitted asymptote 21 µV apart, so that decay carries about 0.02 % of numerical scatter whatever its
+start. Every other decay of the three samples and three corners moved by less than 0.01 %. A
+servo gate that keeps a 10 µV memory of its start through a 40 us decay is worth a look in the
+servo's own benches.
