@@ -26,6 +26,6 @@ In sample 2 of ``signoff sim signoff/lewleak.toml tau_trim --corner tt --samples
 logic node, xneuron.xctrl.x_17_.net2, at its own operating value of 1.2 V gave the same 8.14708 us.
 The two starts agree to 1.4 nV on the servo gate vg, but vg ends the decay 7.7 µV apart and the
 fitted asymptote 21 µV apart, so that decay carries about 0.02 % of numerical scatter whatever its
-start. Every other decay of the three samples and three corners moved by less than 0.01 %. A
-servo gate that keeps a 10 µV memory of its start through a 40 us decay is worth a look in the
-servo's own benches.
+start. The search's decay at trim 33 in the same sample moved by 0.015 %, and every other decay of
+the three samples and three corners by less than 0.01 %. A servo gate that keeps a 10 µV memory
+of its start through a 40 us decay is worth a look in the servo's own benches.
