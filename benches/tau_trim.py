@@ -19,7 +19,7 @@ class Decays:
 
     The decays of one trim and temperature share a run. The first run at each temperature takes
     codes 1 and 8 from scratch and keeps their end states, which start every later operating point
-    at that temperature, so that only those two go through gmin stepping.
+    at that temperature, and so spare most of them the gmin stepping.
     """
 
     def __init__(self):
