@@ -326,7 +326,10 @@ starting point of the trim decays"). Every other τ moved by less than 0.01 %, w
 0.2 % that a τ may move between the two runs, and no trim code moved.
 
 comparator_offset moved only in sample 3, by 0.1 µV in offset and 0.2 µV in hysteresis, where
-0.05 mV is allowed.
+0.05 mV is allowed. At the crossing ss_1v08_m40_wcs (``signoff sim benches/crossings.toml
+comparator_offset --corner ss_1v08_m40_wcs --samples 0``), at the lowest supply, the offset moved
+from −0.09035 to −0.08985 mV, the hysteresis stayed at 0.9333 mV, and the run's CPU time fell from
+498 s to 358 s.
 
 .. list-table::
    :header-rows: 1
