@@ -64,12 +64,12 @@ cwibsrv ib_srv vss 5f
 cwcmp cmp vss 5f
 
 * The run stops once q has fallen below 0.3 V, under half the lowest supply, because no figure
-* reads past the downward trip. The clock edges set the step by truncation error, and a 2 ns limit
-* takes fewer points only in the quiet half-cycles between them.
+* reads past the downward trip. The 0.5 ns step limit stays: under a 2 ns limit 3 of 30 samples
+* stopped with a timestep failure at the reset's release or a clock edge.
 .control
 save v(vmem) v(q) v(vdd)
 stop when time > 0.967u when v(q) < 0.3
-tran 0.05n 1.633u 0 2n
+tran 0.05n 1.633u 0 0.5n
 meas tran supply find v(vdd) at=100n
 let vhalf = supply / 2
 meas tran tup when v(q)=$&vhalf rise=1 td=0.2u
