@@ -171,10 +171,11 @@ the first two at each temperature from a shared nodeset (design note "Shared sta
 trim decays"). Its three capacitances share one job as well. The nominal run at tt then takes five
 jobs in place of fourteen, and five operating points from scratch in place of thirteen. The transients
 themselves keep their τ/100 step limit and take most of what is left. comparator_offset stops its
-transient once q has fallen after the downward trip, which no figure reads past, and lets the clock
-edges set its steps under a 2 ns limit in place of 0.5 ns. At tt its transient then accepts 6112
-points with 27040 Newton iterations, against 9164 and 37079 (ngspice ``rusage`` on the bench's
-deck).
+transient once q has fallen after the downward trip, which no figure reads past. Up to that point
+the run takes the same steps as before, and at tt its transient then accepts 7457 points with
+30085 Newton iterations, against 9164 and 37079 (ngspice ``rusage`` on the bench's deck). A 2 ns
+step limit, tried as well, stopped 3 of 30 samples with a timestep failure (design note "Timestep
+failures at the rising clock edge") and was not kept.
 
 Both benches were run before (c377a5b) and after the change with ``signoff sim
 signoff/lewleak.toml BENCH --corner CORNER --samples N``, at tt, slow_cold and fast_hot with
@@ -325,11 +326,9 @@ numerical resolution of that decay and not a change of the circuit's state (desi
 starting point of the trim decays"). Every other τ moved by less than 0.01 %, well inside the
 0.2 % that a τ may move between the two runs, and no trim code moved.
 
-comparator_offset moved only in sample 3, by 0.1 µV in offset and 0.2 µV in hysteresis, where
-0.05 mV is allowed. At the crossing ss_1v08_m40_wcs (``signoff sim benches/crossings.toml
-comparator_offset --corner ss_1v08_m40_wcs --samples 0``), at the lowest supply, the offset moved
-from −0.09035 to −0.08985 mV, the hysteresis stayed at 0.9333 mV, and the run's CPU time fell from
-498 s to 358 s.
+Every figure of comparator_offset is the same as before to the last printed digit. Samples 13, 18
+and 20, which failed under the 2 ns limit, ran through on their decks of that run with the limit
+back at 0.5 ns (offsets 0.26855, −1.08165 and 0.56395 mV).
 
 .. list-table::
    :header-rows: 1
@@ -368,18 +367,19 @@ from −0.09035 to −0.08985 mV, the hysteresis stayed at 0.9333 mV, and the ru
      - 0.1186
      - 0.4241
      - 1.02125
-     - -0.4802 → -0.4801
+     - -0.4802
    * - hysteresis_mv
      - 1.0352
      - 1.0352
      - 1.0335
-     - 1.0356 → 1.0354
+     - 1.0356
 
 The CPU times below are the user time of each ``signoff sim`` with its children, from
 ``/usr/bin/time``, on this machine while other runs kept it at a load of about 8 to 10. The runs
-with three samples also run the nominal tt sample of tau_trim. The runs before with three samples
-ran two samples at a time (``-j 2``) and the runs after one at a time, which loads the machine
-differently, so the figures carry some tens of percent of scatter.
+with three samples also run the nominal tt sample of tau_trim. Of the runs with three samples,
+tau_trim before and comparator_offset after ran two samples at a time (``-j 2``) and the other two
+one at a time, which loads the machine differently, so the figures carry some tens of percent of
+scatter.
 
 .. list-table::
    :header-rows: 1
@@ -401,17 +401,17 @@ differently, so the figures carry some tens of percent of scatter.
      - 517 s
    * - comparator_offset, tt
      - 115 s
-     - 103 s
+     - 85 s
    * - comparator_offset, tt with three samples
      - 389 s
-     - 273 s
+     - 240 s
 
 The runs with one sample and with three disagree on the size of the saving, so it is better taken
 from what each run no longer does. A tau_trim sample at tt spends about a quarter less, from the
 nine netlist readings of about 3 s and the eight operating points from scratch that it saves,
-which comes to about 1100 s over the 30 samples. comparator_offset needs 27 % fewer Newton
-iterations, about 700 s over its 30 samples. Together that is about a tenth of the 21,700 s
-above, and the sum stays far over the 10,800 s of the budget.
+which comes to about 1100 s over the 30 samples. comparator_offset needs 19 % fewer Newton
+iterations, about 500 s over its 30 samples. Together that is about 1600 s, less than a tenth of
+the 21,700 s above, and the sum stays far over the 10,800 s of the budget.
 
 Release
 -------
