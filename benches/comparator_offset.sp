@@ -64,8 +64,8 @@ cwibsrv ib_srv vss 5f
 cwcmp cmp vss 5f
 
 * The run stops once q has fallen below 0.3 V, under half the lowest supply, because no figure
-* reads past the downward trip. The 0.5 ns step limit stays: under a 2 ns limit 3 of 30 samples
-* stopped with a timestep failure at the reset's release or a clock edge.
+* reads past the downward trip. The 0.5 ns step limit stays, because under a 2 ns limit 3 of 30
+* samples stopped with a timestep failure at the reset's release or at a clock edge.
 .control
 save v(vmem) v(q) v(vdd)
 stop when time > 0.967u when v(q) < 0.3
