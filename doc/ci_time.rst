@@ -329,6 +329,9 @@ starting point of the trim decays"). Every other τ moved by less than 0.01 %, w
 Every figure of comparator_offset is the same as before to the last printed digit. Samples 13, 18
 and 20, which failed under the 2 ns limit, ran through on their decks of that run with the limit
 back at 0.5 ns (offsets 0.26855, −1.08165 and 0.56395 mV).
+All 30 samples of ``signoff sim signoff/lewleak.toml comparator_offset --corner tt --samples 30 -j 2``
+then ran through, with a σ of 0.94613 mV, the 0.946 mV of the make check above, in 2634 s of user
+time.
 
 .. list-table::
    :header-rows: 1
