@@ -3,7 +3,8 @@ Open rows
 
 A row that is not met stays on signoff/pending with its best figure, and ``make check`` prints the
 list. This page keeps the attempts made on each such row, with the run that gave each figure, and
-on the two rows that left the list last (the code-8 law error and the pulse train's time points).
+on the three rows that left the list last (the code-8 law error, the spike-time offset from the
+model and the pulse train's time points).
 Study runs of one bench were made with ``signoff sim CONFIGURATION BENCH --corner CORNER
 --samples 0`` on the revision named.
 
@@ -92,6 +93,11 @@ first spike on, and the model fires a 13th spike in the 14 us train where the tr
      - see below
      -
      -
+   * - default trim code 30 in place of 28, bench as in the make check
+     - model_agreement at tt, slow_cold and fast_hot on 10fb473
+     - 12, 12
+     - 7.0 cycles
+     - 9.0 cycles
 
 The second attempt also cut the bench's CPU time by about a third (1718, 1792 and 1727 s at tt,
 slow_cold and fast_hot on a loaded machine), but at slow_cold it let the logic change state five
@@ -139,9 +145,17 @@ the same transistor record:
      - 27.0 cycles
 
 A change of 3 % in the membrane, 5 % in the conductance or 1 mV in the trip point brings the model
-onto the transistor record, so the model at fast_hot lies one such error from agreement. Which of
+onto the transistor record, so the model at fast_hot lay one such error from agreement. Which of
 its measurements carries the error is not found. The membrane and the conductance are measured on
 the idle neuron with the clock stopped, and the trip point on the running neuron.
+
+With the default code at 30 (Law error at code 8, above) the membrane is 1.9 % larger on both the
+model and the transistors, and the two records agree at every corner: 11, 11 and 12 spikes on
+either side at tt, slow_cold and fast_hot, median offsets of 2.0, 1.0 and 7.0 cycles and worst
+offsets of 6.0, 2.0 and 9.0 cycles, with no stray event and 70551, 66801 and 71882 accepted points.
+The row has left the list. The run at code 30 does not remove the sensitivity found above, and
+the fast_hot median of 7.0 cycles against the row's 8 shows how little margin the model keeps
+there.
 
 Untrimmed time-constant spread over the samples (tau_code1_mismatch)
 --------------------------------------------------------------------

@@ -54,10 +54,9 @@ def _idle_decay(units, trim_word):
     return stimulus.idle_neuron(units, trim_word=trim_word, clock_level="{vdd}") + "\n.option " + spice.NODE_SHUNT
 
 
-def decay(units, temp=None, trim_word=stimulus.DEFAULT_TRIM):
-    """Release vmem from rest + 100 mV; fit tau with a free asymptote. Returns (tau, v_inf)."""
-    name = decay_name(units, temp, trim_word)
-    body = _idle_decay(units, trim_word) + """
+def _decay_deck(units, trim_word, steps, start=None):
+    include = "\n.include %s" % start if start else ""
+    return _idle_decay(units, trim_word) + include + """
 .ic v(xneuron.vmem)=%g
 .control
 set wr_singlescale
@@ -65,8 +64,13 @@ set wr_vecnames
 save xneuron.vmem
 %s
 .endc
-""" % (stimulus.V_REST + STEP, _transient(units, name))
-    spice.run(name, body, temp=temp, reset_open=True)
+""" % (stimulus.V_REST + STEP, "\n".join(steps))
+
+
+def decay(units, temp=None, trim_word=stimulus.DEFAULT_TRIM):
+    """Release vmem from rest + 100 mV; fit tau with a free asymptote. Returns (tau, v_inf)."""
+    name = decay_name(units, temp, trim_word)
+    spice.run(name, _decay_deck(units, trim_word, [_transient(units, name)]), temp=temp, reset_open=True)
     return _fit(units, name)
 
 
@@ -85,17 +89,7 @@ def decays(name, codes, temp=None, trim_word=stimulus.DEFAULT_TRIM, start=None, 
         steps.append(_transient(units, decay_name(units, temp, trim_word)))
         if keep_ends:
             steps.append("wrnodev %s.nodes" % decay_name(units, temp, trim_word))
-    body = _idle_decay(codes[0], trim_word) + """
-%s
-.ic v(xneuron.vmem)=%g
-.control
-set wr_singlescale
-set wr_vecnames
-save xneuron.vmem
-%s
-.endc
-""" % (".include %s" % start if start else "", stimulus.V_REST + STEP, "\n".join(steps))
-    spice.run(name, body, temp=temp, reset_open=True)
+    spice.run(name, _decay_deck(codes[0], trim_word, steps, start), temp=temp, reset_open=True)
     return {units: _fit(units, decay_name(units, temp, trim_word)) for units in codes}
 
 

@@ -21,14 +21,6 @@ def test_pick_holds_to_the_trim_range():
     assert membrane.trim_pick(20e-6, 27, 8.15e-6) == 0
 
 
-@pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    for key, value in (("CORNER", "tt"), ("VDD", "1.2"), ("TEMP", "27"), ("HEADER", "header.spice"),
-                       ("NETLIST", "cells.spice"), ("DIR", str(tmp_path))):
-        monkeypatch.setenv("SIGNOFF_" + key, value)
-    return tmp_path
-
-
 def test_start_keeps_the_inner_nodes_that_the_code_leaves_alone(run_folder):
     (run_folder / "decay1.nodes").write_text(
         "* Intermediate Transient Solution\n.ic v(code0) = 0\n.ic v(xneuron.vmem) = 0.201\n"

@@ -30,14 +30,6 @@ def test_accepted_points_fails_without_one_clean_count():
         spice.accepted_points("Accepted timepoints = \n")
 
 
-@pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    for key, value in (("CORNER", "tt"), ("VDD", "1.2"), ("TEMP", "27"), ("HEADER", "header.spice"),
-                       ("NETLIST", "cells.spice"), ("DIR", str(tmp_path))):
-        monkeypatch.setenv("SIGNOFF_" + key, value)
-    return tmp_path
-
-
 def fake_runs(monkeypatch, folder, outcomes):
     decks = []
 

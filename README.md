@@ -29,15 +29,15 @@ phase of the clock.
 
 ## Results
 
-The figures come from the `make check` run of 26c261f in a clean clone (doc/ci_time.rst), and
-model_agreement at tt and slow_cold from `signoff sim` on 6c048fe, which gives the bench more
-time and has the same circuits and benches. The
+The figures come from the `make check` run of 26c261f in a clean clone (doc/ci_time.rst), except
+where named below. The
 leak array, replica, servo amplifier, comparator, trim and C_mem (lewleak_core) are simulated from
 the netlist extracted from their drawn layout, and the mirror bank, input stage, reset switch and
 control logic from their schematics. The three rows at the default trim come from `signoff sim`
 of tau_codes at the three corners with the default code moved from 28 to 30, the code-8 law error
-from pulse_train_code8 at tt at code 30, and the code-2 pulse train's rows from `signoff sim` with
-its present step control (design note "Step control of the code-2 pulse train").
+from pulse_train_code8 at tt at code 30, model_agreement from `signoff sim` at code 30, and the
+code-2 pulse train's rows from `signoff sim` with its present step control (design note "Step
+control of the code-2 pulse train").
 A dash marks a row that the specification holds at typical only. The trimmed figures are at the trim code that tau_trim chose at 27 °C for each corner (29,
 11 and 53).
 
@@ -65,8 +65,8 @@ A dash marks a row that the specification holds at typical only. The trimmed fig
 | servo phase margin | ≥ 45 ° | 66.1 ° | 55.9 ° | 74.8 ° | servo_loop |
 | servo crossover (own row, held at fast_hot) | ≥ 50 kHz | 140 kHz | 266 kHz | 59.8 kHz | servo_loop |
 | servo start-up from vg = 0 | ≤ 20 us | 7.61 us | 7.48 us | 6.92 us | servo_startup |
-| model spike count (aim 3 %) | ≤ 10 % | 0 % | 0 % | 8.33 % | model_agreement |
-| model spike time, median and worst offset (own rows) | ≤ 8, ≤ 17 cycles | 1.0, 9.0 cycles | 5.0, 7.0 cycles | 7.0, 18.0 cycles (worst unmet, pending) | model_agreement |
+| model spike count (aim 3 %) | ≤ 10 % | 0 % | 0 % | 0 % | model_agreement |
+| model spike time, median and worst offset (own rows) | ≤ 8, ≤ 17 cycles | 2.0, 6.0 cycles | 1.0, 2.0 cycles | 7.0, 9.0 cycles | model_agreement |
 | logic testbench failures, reset unknowns | 0, 0 | 0, 0 | – | – | logic_bench |
 
 The lower servo gate of the review's finding on headroom is not built yet (signoff/pending): at
