@@ -179,11 +179,15 @@ note "Time-constant spread from the servo offset").
    * - as above, with the trim in the core and its samples in tau_trim
      - tau_trim, 30 samples at tt, make check of 26c261f
      - 3.01 %
+   * - as above, default code 30 and the decays of a sample sharing their start
+     - tau_trim, 30 samples at tt, signoff sim on a8beec4
+     - 3.02 %
 
 Only the first change was a design change aimed at this row. The later figures follow layout
 changes elsewhere in the core, which reorder the extracted devices, so the fixed seeds draw other
 samples. The servo's lock error accounts for about 2.5 % and the code-1 unit against the replica
-for about 1.2 %. After trim every sample lies between 8.08 and 8.19 us. A larger input pair would
+for about 1.2 %. After trim every sample lies between 8.08 and 8.19 us, τ(8) between 0.946 and
+0.983 us, and the worst code error is 7.45 % (the run on a8beec4). A larger input pair would
 cut the lock error, but it adds gate capacitance on m and mid near the servo's crossover and has
 not been tried.
 
