@@ -22,7 +22,7 @@ rcode2 codesrc code2 1k
 * trim at the default code
 vtrim0 trim0_s 0 0
 rtrim0 trim0_s trim0 1k
-vtrim1 trim1_s 0 {vdd}
+vtrim1 trim1_s 0 0
 rtrim1 trim1_s trim1 1k
 vtrim2 trim2_s 0 {vdd}
 rtrim2 trim2_s trim2 1k

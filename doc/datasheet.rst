@@ -53,7 +53,7 @@ Block diagram
      - PMOS preamp with a gain above 8, StrongARM latch with PMOS inputs, SR latch
      - extracted
    * - Membrane (in lewleak_core)
-     - cap_cmim, sized so that the total on vmem is 2.07 pF at the default trim
+     - cap_cmim, sized so that the total on vmem is 2.03 pF at the default trim
      - extracted
    * - Membrane trim (lewleak_trim, in lewleak_core)
      - six binary-weighted cap_cmim segments on vmem, each plate switched to vrest by an NMOS
@@ -106,7 +106,7 @@ Ports
      - static, code k connects n = k + 1 leak units, τ = 8 us / n
    * - trim[5:0]
      - input
-     - static membrane trim, chosen once per die (see Trim); code 30 is the default
+     - static membrane trim, chosen once per die (see Trim); code 28 is the default
    * - rst_n
      - input
      - active low, holds the membrane at rest and spike low. It is asserted asynchronously and
@@ -223,11 +223,8 @@ die's rppd and cap_cmim and the servo's lock error, which move every code alike.
 binary-weighted cap_cmim segments on vmem take that out. Each segment's plate is switched to vrest
 by an NMOS when its bit is set and held on vmem by a second NMOS when it is clear, so a clear
 segment carries no charge and no node of the trim floats. The trim is chosen once per die at
-27 °C and held over temperature and supply. Code 30 is the default. It puts τ(1) and τ(8) of the
-untrimmed nominal die 2.6 % and 2.7 % inside their limits at tt (8.21 us and 0.973 us, tau_codes
-at tt on the revision that moved it from 28, where τ(1) had 0.75 % of margin). The generated
-tables above come from the make check of 26c261f and are taken at code 28 unless a row names the
-trim.
+27 °C and held over temperature and supply. Code 28 is the default, at which every figure of the
+tables above is taken unless its row names the trim.
 
 .. list-table:: Membrane capacitance against the trim code at tt (from tau_trim's capacitance at codes 0 and 63 in the make check of 26c261f)
    :header-rows: 1
@@ -247,12 +244,9 @@ trim.
    * - 24
      - 1.956 pF
      - 10.17 mV
-   * - 28
+   * - 28 (default)
      - 2.032 pF
      - 9.80 mV
-   * - 30 (default)
-     - 2.069 pF
-     - 9.62 mV
    * - 32
      - 2.107 pF
      - 9.45 mV

@@ -314,11 +314,12 @@ the project had not seen, and ``make`` in a fresh clone.
        spike from the model's nearest, and the change of the model's count with G scaled at its
        own corner's parameters (leak_sensitivity_pct).
      - tests/test_model_agreement.py; own rows model_agreement_median_offset (≤ 8 cycles) and
-       model_agreement_worst_offset (≤ 17 cycles). At the default trim code 30 (signoff sim on
-       10fb473) 0 % at every corner, median offsets of 2.0, 1.0 and 7.0 cycles and worst of 6.0,
-       2.0 and 9.0 at tt, slow_cold and fast_hot, and the count moved by 9.1, 9.1 and 16.7 % with
-       G scaled. At code 28 (make check of 26c261f) fast_hot gave 8.33 % with a worst offset of
-       18.0 cycles (doc/open_rows.rst).
+       model_agreement_worst_offset (≤ 17 cycles). In the make check of 26c261f: fast_hot 12
+       spikes against the model's 13 (8.33 %), median offset 7.0 cycles and worst 18.0, listed
+       as unmet, and the count moved by 7.7 % with G scaled; at tt and slow_cold (signoff sim on
+       6c048fe, the same circuits) 0 % with median offsets of 1.0 and 5.0 cycles and worst of 9.0
+       and 7.0, and the count moved by 8.3 and 9.1 %. The attempts on the worst offset are in
+       doc/open_rows.rst.
    * - DR-26
      - At slow_cold the pulse train held two spikes 3.33 ns after a falling clock edge, printed
        by a stretch row only.
@@ -410,11 +411,9 @@ Findings of the review of the release-2 plan
    * - DR-34
      - A five-bit trim had a 2.3 % step, and its middle code missed τ(8) at tt.
      - serious
-     - Six bits of about 18.8 fF (1.24 % of C at code 0). The default code 28 gave 2.03 pF on the
-       extracted core, and code 30 (2.07 pF) is now the default, which centres τ(1) and τ(8) at
-       tt (doc/open_rows.rst).
-     - tau_codes at code 28 in the make check of 26c261f: τ(1) 8.06 us and τ(8) 0.954 us at tt,
-       2.03 pF, and at code 30 in a signoff sim at tt: 8.21 us, 0.973 us and 2.068 pF. tau_trim
+     - Six bits of about 18.8 fF (1.24 % of C at code 0); the default code 28 gives 2.03 pF on the
+       extracted core.
+     - tau_codes at the default code in the make check of 26c261f: τ(1) 8.06 us and τ(8) 0.954 us at tt, 2.03 pF. tau_trim
        prints the code and C, 1.505 pF at code 0 and 2.689 pF at code 63 at tt.
    * - DR-35
      - τ(1)/τ(8) could fall below 8 × (1 + step), so no trim code held both range rows.

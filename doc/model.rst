@@ -111,9 +111,10 @@ Leak-limited intervals are longer than about 1.3 τ, so a train that holds ten o
 code 8 must be about 14 us long. The first release ran at code 3 and 23 mV on a 7 us train, where
 each spike followed the third pulse after the dead time and the count did not depend on G.
 
-The table gives the model_agreement runs on the extracted core, with the model as committed, from
-``signoff sim signoff/lewleak.toml model_agreement --corner CORNER --samples 0`` on 10fb473 at
-the default trim code 30. The parameters are those of the same runs.
+The table gives the model_agreement runs on the extracted core, with the model as committed:
+fast_hot from the make check of 26c261f, tt and slow_cold from ``signoff sim signoff/lewleak.toml
+model_agreement --corner tt,slow_cold`` on 6c048fe, which has the same circuits and benches. The
+parameters are those of the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -133,56 +134,60 @@ the default trim code 30. The parameters are those of the same runs.
      - Trip offset (mV)
      - Dead time (ns)
    * - tt
-     - 11
-     - 11
+     - 12
+     - 12
      - 0.00
-     - 2.0
-     - 6.0
-     - 9.1
-     - 70551
-     - 1.964
+     - 1.0
+     - 9.0
+     - 8.3
+     - 70711
+     - 1.927
      - 2005.7
      - 19.88
-     - 0.707
-     - 0.76
+     - 0.709
+     - 0.77
      - 160.0
    * - slow_cold
      - 11
      - 11
      - 0.00
-     - 1.0
-     - 2.0
+     - 5.0
+     - 7.0
      - 9.1
-     - 66801
-     - 2.091
+     - 66840
+     - 2.050
      - 1838.0
      - 19.82
      - 0.125
-     - 0.54
+     - 0.56
      - 160.0
    * - fast_hot
      - 12
-     - 12
-     - 0.00
+     - 13
+     - 8.33
      - 7.0
-     - 9.0
-     - 16.7
-     - 71882
-     - 1.836
-     - 2215.2
+     - 18.0
+     - 7.7
+     - 72004
+     - 1.803
+     - 2215.3
      - 19.97
-     - 7.880
+     - 7.900
      - 1.05
      - 160.0
 
-No run had a stray event or a repeated attempt, and the count met the 3 % aim at every corner. At
-the earlier default code 28 the fast_hot model gave one spike more than the transistors (8.3 %)
-with a worst offset of 18 cycles, and a change of 3 % in its membrane, 5 % in its conductance or
-1 mV in its trip point brought it onto the transistor record (doc/open_rows.rst), so the fast_hot
-agreement keeps little margin. With its own corner's parameters the model's count moved by 9.1 to
-16.7 % with G scaled by 0.8 or 1.25, less at tt and slow_cold than the 18 % of the typical
-parameters in the unit test, because each corner's q/C and trip offset shift where V∞ lies
-against the threshold.
+No run had a stray event or a repeated attempt. At fast_hot the model gave one spike more than
+the transistors, 8.3 % against the 10 % of the locked row and the 3 % aim, and its worst spike
+lay 18 cycles from the transistors' nearest, over the 17 of the own row, which is listed as unmet.
+With its own corner's parameters the model's count moved by 7.7 to 9.1 % with G scaled by 0.8 or 1.25
+at every corner, less than the 18 % of the typical parameters in the unit test, because each
+corner's q/C and trip offset shift where V∞ lies against the threshold.
+
+At a default trim code of 30 (2.07 pF, two steps over the first release's membrane) the model and
+the transistors agreed at every corner: 11, 11 and 12 spikes on either side at tt, slow_cold and
+fast_hot, with median offsets of 2.0, 1.0 and 7.0 cycles and worst offsets of 6.0, 2.0 and 9.0
+(``signoff sim`` on 10fb473). That code was not kept, because it made the code-2 pulse train's
+first attempt stop at tt and slow_cold (doc/open_rows.rst).
 
 Records from the model
 ----------------------

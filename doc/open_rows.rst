@@ -3,9 +3,7 @@ Open rows
 
 A row that is not met stays on signoff/pending with its best figure, and ``make check`` prints the
 list. This page keeps the attempts made on each such row, with the run that gave each figure, and
-on the three rows that left the list last (the code-8 law error, the spike-time offset from the
-model and the pulse train's time points).
-Study runs of one bench were made with ``signoff sim CONFIGURATION BENCH --corner CORNER
+on the pulse train's time points, which left the list last. Study runs of one bench were made with ``signoff sim CONFIGURATION BENCH --corner CORNER
 --samples 0`` on the revision named.
 
 Law error at code 8 (neuron_code8_law)
@@ -43,7 +41,7 @@ lies just above 17 periods.
      - as above
      - 0.800 us
      - 6.23 %
-   * - trim code 29, one step above the default of the time
+   * - trim code 29, one step above the default
      - pulse_train_code8 at tt on c377a5b with the trim word changed
      - 0.8325 us
      - 2.42 %
@@ -51,17 +49,29 @@ lies just above 17 periods.
      - as above
      - 0.840 us
      - 1.54 %
+   * - default code 30
+     - pulse_train at tt and slow_cold on a8beec4 with the default code changed
+     - –
+     - not kept: the code-2 train's first attempt stopped
 
 The model reproduces the transistor figure exactly, and only the membrane and the conductance's
 curvature move it. At code 8 the membrane is 1.927 pF, 5 % under its 2.03 pF at code 1, because
 the dummies stand in for more than the units' channel charge (design note "Dummies sized from the
 plan's channel estimate"), and 1 % more is enough for the 17th pulse to be needed. Code 28 put τ(1)
-at tt 0.75 % over the specification's 8 us and τ(8) 4.6 % under its 1 us. The default code is now
-30, which puts both 2.6 to 2.7 % inside their limits at tt (tau_codes at tt: τ(1) 8.21 us, τ(8)
-0.973 us, 2.068 pF at code 1 and 1.964 pF at code 8) and gives the code-8 interval 1.54 %, so
-the row has left the list. The
+at tt 0.75 % over the specification's 8 us and τ(8) 4.6 % under its 1 us. Code 30 puts both 2.6 to
+2.7 % inside their limits at tt (tau_codes on 10fb473 at tt: τ(1) 8.21 us, τ(8)
+0.973 us, 2.068 pF at code 1 and 1.964 pF at code 8) and gives the code-8 interval 1.54 %. The
 trimmed figures do not depend on the default code, because tau_trim picks its code from the τ(1)
 measured there.
+
+The default code was moved to 30 and taken back. At code 30 the code-2 pulse train's first attempt
+(design note "Step control of the code-2 pulse train") stopped with a timestep failure at 9.80 us
+at tt (node vrest, after 31349 points) and at 9.04 us at slow_cold (node spike_n, after 28117
+points). The gear repeats were stopped unfinished. The repeat alone took 58218 points at fast_hot
+in the make check of 26c261f, so both corners would have gone over the 50000 points of
+pulse_train_points. Which decision stops
+the first attempt moves with every change of the netlist, and a step control for code 30 was not
+searched. The row stays on the list at 6.23 %.
 
 Spike-time offset from the model at fast_hot (model_agreement_worst_offset)
 ---------------------------------------------------------------------------
@@ -93,7 +103,7 @@ first spike on, and the model fires a 13th spike in the 14 us train where the tr
      - see below
      -
      -
-   * - default trim code 30 in place of 28, bench as in the make check
+   * - default trim code 30 in place of 28 (not kept, see Law error at code 8)
      - model_agreement at tt, slow_cold and fast_hot on 10fb473
      - 12, 12
      - 7.0 cycles
@@ -149,13 +159,12 @@ onto the transistor record, so the model at fast_hot lay one such error from agr
 its measurements carries the error is not found. The membrane and the conductance are measured on
 the idle neuron with the clock stopped, and the trip point on the running neuron.
 
-With the default code at 30 (Law error at code 8, above) the membrane is 1.9 % larger on both the
-model and the transistors, and the two records agree at every corner: 11, 11 and 12 spikes on
-either side at tt, slow_cold and fast_hot, median offsets of 2.0, 1.0 and 7.0 cycles and worst
-offsets of 6.0, 2.0 and 9.0 cycles, with no stray event and 70551, 66801 and 71882 accepted points.
-The row has left the list. The run at code 30 does not remove the sensitivity found above, and
-the fast_hot median of 7.0 cycles against the row's 8 shows how little margin the model keeps
-there.
+With the default code at 30 the membrane is 1.9 % larger on both the model and the transistors,
+and the two records agreed at every corner: 11, 11 and 12 spikes on either side at tt, slow_cold
+and fast_hot, median offsets of 2.0, 1.0 and 7.0 cycles and worst offsets of 6.0, 2.0 and 9.0
+cycles, with no stray event and 70551, 66801 and 71882 accepted points. Code 30 was not kept for
+the pulse train's step control, so the row stays on the list at 18.0 cycles. The fast_hot median
+of 7.0 cycles against the row's 8 at code 30 shows how little margin the model keeps there.
 
 Untrimmed time-constant spread over the samples (tau_code1_mismatch)
 --------------------------------------------------------------------
@@ -179,15 +188,19 @@ note "Time-constant spread from the servo offset").
    * - as above, with the trim in the core and its samples in tau_trim
      - tau_trim, 30 samples at tt, make check of 26c261f
      - 3.01 %
-   * - as above, default code 30 and the decays of a sample sharing their start
+   * - as above, the decays of a sample sharing their start (design note "Shared starting
+       point of the trim decays")
+     - tau_trim, 30 samples at tt, signoff sim of the revision after d4f41fe
+     - 3.015 %
+   * - as above, default code 30 (not kept)
      - tau_trim, 30 samples at tt, signoff sim on a8beec4
-     - 3.02 %
+     - 3.023 %
 
 Only the first change was a design change aimed at this row. The later figures follow layout
 changes elsewhere in the core, which reorder the extracted devices, so the fixed seeds draw other
 samples. The servo's lock error accounts for about 2.5 % and the code-1 unit against the replica
 for about 1.2 %. After trim every sample lies between 8.08 and 8.19 us, τ(8) between 0.946 and
-0.983 us, and the worst code error is 7.45 % (the run on a8beec4). A larger input pair would
+0.983 us, and the worst code error is 7.46 % (the run after d4f41fe). A larger input pair would
 cut the lock error, but it adds gate capacitance on m and mid near the servo's crossover and has
 not been tried.
 

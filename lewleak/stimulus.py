@@ -7,10 +7,10 @@ CLOCK_PERIOD = 20e-9
 RESET_GATE = "reset_gate"
 EDGE = 1e-9
 
-# the trim code at which every bench runs unless it trims. 30 gives 2.07 pF on the extracted core,
-# two steps over the first release's 2.03 pF, which centres tau(1) and tau(8) in their limits at tt
+# the trim code that gives the first release's 2.03 pF on the extracted core, at which every
+# bench runs unless it trims
 TRIM_BITS = 6
-DEFAULT_TRIM = 30
+DEFAULT_TRIM = 28
 
 
 def supplies(ramp=None, segments=1):

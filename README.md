@@ -30,22 +30,22 @@ phase of the clock.
 ## Results
 
 The figures come from the `make check` run of 26c261f in a clean clone (doc/ci_time.rst), except
-where named below. The
+model_agreement at tt and slow_cold, from `signoff sim` on 6c048fe with the same circuits and
+benches, and the rows named below. The
 leak array, replica, servo amplifier, comparator, trim and C_mem (lewleak_core) are simulated from
 the netlist extracted from their drawn layout, and the mirror bank, input stage, reset switch and
-control logic from their schematics. The three rows at the default trim come from `signoff sim`
-of tau_codes at the three corners with the default code moved from 28 to 30, the code-8 law error
-from pulse_train_code8 at tt at code 30, model_agreement from `signoff sim` at code 30, and the
-code-2 pulse train's rows from `signoff sim` with its present step control (design note "Step
-control of the code-2 pulse train").
-A dash marks a row that the specification holds at typical only. The trimmed figures are at the trim code that tau_trim chose at 27 °C for each corner (29,
+control logic from their schematics. The code-2 pulse train's rows come from `signoff sim` on
+446a73d, which gave the train its present step control (design note "Step control of the code-2
+pulse train"). A dash marks a
+row that the specification holds at typical only. The trimmed figures are at the trim code that
+tau_trim chose at 27 °C for each corner (29,
 11 and 53).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| τ at code 1, default trim | ≥ 8 us | 8.21 us | – | – | tau_codes |
-| τ at code 8, default trim | ≤ 1 us | 0.973 us | – | – | tau_codes |
-| code error, default trim | ≤ 10 % | 5.17 % | 8.14 % | 2.46 % | tau_codes |
+| τ at code 1, default trim | ≥ 8 us | 8.06 us | – | – | tau_codes |
+| τ at code 8, default trim | ≤ 1 us | 0.954 us | – | – | tau_codes |
+| code error, default trim | ≤ 10 % | 5.25 % | 8.24 % | 2.49 % | tau_codes |
 | τ at code 1 after trim (own row) | 8.0 to 8.3 us | 8.13 us | 8.10 us | 8.10 us | tau_trim |
 | τ at code 8 after trim (own row) | ≤ 1 us | 0.963 us | 0.918 us | 0.993 us | tau_trim |
 | code error after trim (own row) | ≤ 10 % | 5.21 % | 9.40 % | 1.96 % | tau_trim |
@@ -59,14 +59,14 @@ A dash marks a row that the specification holds at typical only. The trimmed fig
 | law error at code 2 | ≤ 25 % | 0.06 % | (6.81 %) | (5.78 %) | pulse_train |
 | inter-spike interval | ratio 0.7 to 1.3 | 1.310 us | 1.400 us | 1.235 us | pulse_train |
 | spikes in the window, missed resets, stray events | ≥ 8, 0, 0 | 9, 0, 0 | 8, 0, 0 | 9, 0, 0 | pulse_train |
-| law error at code 8, 20 MHz input (own row) | ≤ 3 % | 1.54 % | – | – | pulse_train_code8 |
+| law error at code 8, 20 MHz input (own row) | ≤ 3 % | 6.23 % (unmet, pending) | – | – | pulse_train_code8 |
 | pulse train's accepted time points (own row) | ≤ 50000 | 39793 | 38681 | 39250 | pulse_train |
 | static power | ≤ 50 uW (goal 20 uW at tt) | 22.9 uW | 18.8 uW | 31.3 uW | static_power |
 | servo phase margin | ≥ 45 ° | 66.1 ° | 55.9 ° | 74.8 ° | servo_loop |
 | servo crossover (own row, held at fast_hot) | ≥ 50 kHz | 140 kHz | 266 kHz | 59.8 kHz | servo_loop |
 | servo start-up from vg = 0 | ≤ 20 us | 7.61 us | 7.48 us | 6.92 us | servo_startup |
-| model spike count (aim 3 %) | ≤ 10 % | 0 % | 0 % | 0 % | model_agreement |
-| model spike time, median and worst offset (own rows) | ≤ 8, ≤ 17 cycles | 2.0, 6.0 cycles | 1.0, 2.0 cycles | 7.0, 9.0 cycles | model_agreement |
+| model spike count (aim 3 %) | ≤ 10 % | 0 % | 0 % | 8.33 % | model_agreement |
+| model spike time, median and worst offset (own rows) | ≤ 8, ≤ 17 cycles | 1.0, 9.0 cycles | 5.0, 7.0 cycles | 7.0, 18.0 cycles (worst unmet, pending) | model_agreement |
 | logic testbench failures, reset unknowns | 0, 0 | 0, 0 | – | – | logic_bench |
 
 The lower servo gate of the review's finding on headroom is not built yet (signoff/pending): at
