@@ -190,7 +190,7 @@ note "Time-constant spread from the servo offset").
      - 3.01 %
    * - as above, the decays of a sample sharing their start (design note "Shared starting
        point of the trim decays")
-     - tau_trim, 30 samples at tt, signoff sim of the revision after d4f41fe
+     - tau_trim, 30 samples at tt, signoff sim on ae3662b
      - 3.015 %
    * - as above, default code 30 (not kept)
      - tau_trim, 30 samples at tt, signoff sim on a8beec4
@@ -200,7 +200,7 @@ Only the first change was a design change aimed at this row. The later figures f
 changes elsewhere in the core, which reorder the extracted devices, so the fixed seeds draw other
 samples. The servo's lock error accounts for about 2.5 % and the code-1 unit against the replica
 for about 1.2 %. After trim every sample lies between 8.08 and 8.19 us, τ(8) between 0.946 and
-0.983 us, and the worst code error is 7.46 % (the run after d4f41fe). A larger input pair would
+0.983 us, and the worst code error is 7.46 % (the run on ae3662b). A larger input pair would
 cut the lock error, but it adds gate capacitance on m and mid near the servo's crossover and has
 not been tried.
 
