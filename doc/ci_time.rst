@@ -23,18 +23,21 @@ Measured wall time
      - 2905 s (48.4 minutes)
    * - ``.ci/run`` in a clean clone of 6c048fe (the bench allowed 60 minutes)
      - not measured: the machine was restarted before the run ended
+   * - ``.ci/run`` in a clean clone of 262dbf6 with an empty HOME, exit 0. The drawn core's
+       configuration ended in SIGNOFF PASS and the neuron's in SIGNOFF OPEN, with its spec rows
+       taking 2263 s.
+     - 2551 s (42.5 minutes)
 
 The 30 minutes of the CI budget are not met. The neuron's configuration alone takes longer,
-because release 2 added about twice the CPU time that the budget allowed (below).
+because its CPU time is about one and a half times the budget's (below).
 
 CPU time of each run
 --------------------
 
-The figures below are seconds of one single-thread run of each bench in the ``make check`` of
-26c261f, taken as the time between the first and the last file written in each run folder, while
-the machine carried eight runs at once. Runs on a loaded machine take longer than alone: the
-pulse train at tt took 842 s alone and 911 s here. mirror_dc, reset_switch and logic_bench write
-their files within a few seconds and are not timed this way.
+The figures below are seconds of one single-thread run of each bench in the ``.ci/run`` of
+262dbf6, taken as the time between the first and the last file written in each run folder, while
+the machine carried up to eight runs at once. mirror_dc, reset_switch, logic_bench and the noise
+decks write their files within a few seconds.
 
 .. list-table::
    :header-rows: 1
@@ -46,126 +49,121 @@ their files within a few seconds and are not timed this way.
      - Mismatch samples at tt
      - Total
    * - model_agreement
-     - 2451 s (6c048fe)
-     - 2659 s (6c048fe)
-     - 1777 s
+     - 1714 s
+     - 1770 s
+     - 1623 s
      -
-     - 6887 s
+     - 5107 s
    * - tau_trim
-     - 108 s
-     - 157 s
-     - 121 s
-     - 30 × 130 s
-     - 4297 s
+     - 84 s
+     - 144 s
+     - 102 s
+     - 30 × 91 s
+     - 3067 s
    * - pulse_train
-     - 911 s
-     - 896 s
-     - 1891 s (gear repeat)
+     - 910 s
+     - 867 s
+     - 827 s
      -
-     - 3698 s
+     - 2604 s
    * - comparator_offset
      -
      -
      -
-     - 30 × 88 s
-     - 2640 s
+     - 30 × 72 s
+     - 2169 s
    * - pulse_train_code8
-     - 634 s
+     - 570 s
      -
      -
      -
-     - 634 s
-   * - tau_codes
-     - 143 s
-     - 299 s
-     - 116 s
-     -
-     - 557 s
+     - 570 s
    * - tau_drift
-     - 184 s
-     - 170 s
-     - 179 s
+     - 161 s
+     - 153 s
+     - 160 s
      -
-     - 533 s
+     - 474 s
+   * - tau_codes
+     - 117 s
+     - 250 s
+     - 102 s
+     -
+     - 469 s
    * - model_params
-     - 158 s
-     - 238 s
-     - 137 s
+     - 127 s
+     - 206 s
+     - 126 s
      -
-     - 533 s
+     - 459 s
    * - static_power
-     - 187 s
-     - 167 s
-     - 159 s
+     - 165 s
+     - 152 s
+     - 140 s
      -
-     - 514 s
+     - 458 s
    * - ctrl_sequence
+     - 115 s
+     - 149 s
      - 129 s
-     - 156 s
-     - 123 s
      -
-     - 409 s
+     - 393 s
    * - comparator_decide
-     - 40 s
-     - 191 s
-     - 47 s
+     - 38 s
+     - 201 s
+     - 48 s
      -
-     - 279 s
+     - 287 s
    * - tau_drift_top_trim
      -
      -
-     - 183 s
+     - 160 s
      -
-     - 183 s
+     - 160 s
    * - servo_loop
-     - 24 s
-     - 91 s
-     - 28 s
+     - 22 s
+     - 75 s
+     - 18 s
      -
-     - 143 s
+     - 114 s
    * - leak_dc
-     - 23 s
-     - 73 s
-     - 20 s
+     - 18 s
+     - 65 s
+     - 14 s
      -
-     - 116 s
+     - 98 s
    * - servo_startup
      - 24 s
-     - 25 s
+     - 22 s
      - 21 s
      -
-     - 70 s
+     - 66 s
    * - logic_flow (no corners)
-     - 66 s
+     - 63 s
      -
      -
      -
-     - 66 s
-   * - noise_membrane, noise_comparator
-     - 6 s
-     - 40 s
-     - 8 s
-     -
-     - 53 s
-   * - input_charge
-     - 14 s
+     - 63 s
+   * - input_charge, noise_membrane, noise_comparator
      - 17 s
-     - 12 s
+     - 50 s
+     - 15 s
      -
-     - 43 s
+     - 82 s
 
-The sum is about 21,700 s. model_agreement at tt and slow_cold is taken from a ``signoff sim`` of
-the same bench on 6c048fe, run beside that revision's ``make check``, because the make check of
-26c261f stopped both at the bench's 30 minutes. The first release spent about 8500 s, and release 2 was allowed
-10800 s. model_agreement's 14 us train (design review, DR-25), the trim search in every sample
-and the pulse train's tighter charge tolerance (DR-26) take most of the rise, and the slow and
-loaded runs set the wall time: model_agreement at a corner is the longest single run.
+The sum is about 16,650 s, against about 21,700 s in the make check of 26c261f, where the pulse
+train at fast_hot ran its gear repeat (1891 s) and model_agreement ran on a more loaded machine.
+The code-2 train's step control (design note "Step control of the code-2 pulse train") and the
+shared start of the trim decays (below) account for most of the fall. The 10,800 CPU-seconds and
+the 30 minutes of the CI budget are still not met. model_agreement's 14 us train at a 0.5 ns step
+is the largest share, and a 1 ns first attempt, which cut it by a third, let the logic change state
+away from a clock edge at slow_cold (doc/open_rows.rst).
 
 Mismatch benches
 ----------------
 
 tau_trim and comparator_offset run once for each of the 30 mismatch samples, and so took about
-6500 s of the sum above. tau_trim now runs the decays of one trim and temperature in one ngspice
+6500 s in the make check of 26c261f. tau_trim now runs the decays of one trim and temperature in one ngspice
 job, with the code sources altered between the transients, and starts every operating point after
 the first two at each temperature from a shared nodeset (design note "Shared starting point of the
 trim decays"). Its three capacitances share one job as well. The nominal run at tt then takes five

@@ -72,9 +72,9 @@ tau_trim chose at 27 °C for each corner (29,
 The lower servo gate of the review's finding on headroom is not built yet (signoff/pending): at
 ss, 1.08 V, 125 °C with low-resistance passives the servo's loop gain is 21.7 dB and its crossover
 37.7 kHz. The signed-off state is the last line of `signoff run`, and only SIGNOFF PASS is signed
-off. In the `make check` of 6c048fe the drawn core's configuration ended in SIGNOFF PASS. The
-neuron's cannot end in SIGNOFF PASS while the rows marked unmet above and the lower servo gate
-stand on signoff/pending (doc/ci_time.rst gives the state that it reached).
+off. In the `.ci/run` of 262dbf6 the drawn core's configuration ended in SIGNOFF PASS and the
+neuron's in SIGNOFF OPEN. The neuron's cannot end in SIGNOFF PASS while the rows marked unmet above
+and the lower servo gate stand on signoff/pending (doc/open_rows.rst gives the attempts on each).
 
 The membrane under the standard pulse train at tt, on the core extracted, drawn by `python3 -m
 lewleak.plot` from the train.dat of the same run. The input runs from 50 ns, and rst_n is
