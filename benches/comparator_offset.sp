@@ -63,7 +63,7 @@ cwibpre ib_pre vss 5f
 cwibsrv ib_srv vss 5f
 cwcmp cmp vss 5f
 
-* The run stops once q has fallen below 0.3 V, under half the lowest supply, because no figure
+* the run stops once q has fallen below 0.3 V, under half the lowest supply, because no figure
 * reads past the downward trip. The 0.5 ns step limit stays, because under a 2 ns limit 3 of 30
 * samples stopped with a timestep failure at the reset's release or at a clock edge.
 .control

@@ -121,35 +121,20 @@ def start(ends, name, moved=0.01):
 
 def capacitance(units, name, frequency=1e4, trim_word=stimulus.DEFAULT_TRIM):
     """Membrane capacitance of the idle neuron from the imaginary part of its admittance at vmem."""
-    body = stimulus.idle_neuron(units, trim_word=trim_word) + """
-iprobe 0 xneuron.vmem dc 0 ac 1
-.control
-set wr_singlescale
-set wr_vecnames
-save xneuron.vmem
-ac lin 1 %g %g
-let y = 1 / v(xneuron.vmem)
-let yi = imag(y)
-wrdata %s.dat yi
-.endc
-""" % (frequency, frequency, name)
-    spice.run(name, body, reset_open=True)
-    table = spice.read_table(spice.corner()["dir"] / (name + ".dat"))
-    farads = float(table["yi"][0]) / (2 * np.pi * frequency)
-    if not farads > 0:
-        raise ValueError("membrane admittance is not capacitive")
-    return farads
+    return capacitances(units, name, {name: trim_word}, frequency)[name]
 
 
 def capacitances(units, name, words, frequency=1e4):
     """capacitance() at several trims in one run: words maps each result's name to its trim code.
 
-    The trim sources are altered between the ac runs. Returns {name: farads}.
+    The deck starts at the first code, and the trim sources are altered before each later ac run.
+    Returns {name: farads}.
     """
     steps = []
-    for result, word in words.items():
-        for bit in range(stimulus.TRIM_BITS):
-            steps.append("alter vtrim%d dc = %s" % (bit, spice.corner()["vdd"] if word >> bit & 1 else 0))
+    for count, (result, word) in enumerate(words.items()):
+        if count:
+            for bit in range(stimulus.TRIM_BITS):
+                steps.append("alter vtrim%d dc = %s" % (bit, spice.corner()["vdd"] if word >> bit & 1 else 0))
         steps.append("ac lin 1 %g %g\nlet y = 1 / v(xneuron.vmem)\nlet yi = imag(y)\nwrdata %s.dat yi"
                      % (frequency, frequency, result))
     body = stimulus.idle_neuron(units, trim_word=next(iter(words.values()))) + """

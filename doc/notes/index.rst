@@ -127,3 +127,9 @@ is given.
      - model
      - superseded: model_agreement now runs at code 8 and 50 mV on a 14 us train, where the leak
        sets each interval (the model's description, "Agreement with the transistors")
+   * - :doc:`clocked_run_timeout`
+     - benches
+     - holds
+   * - :doc:`code8_interval_membrane`
+     - membrane, leak array
+     - open: the code-8 law error stays on signoff/pending at 6.23 %
