@@ -103,14 +103,17 @@ Ports
      - input pulses, each adds one charge packet to the membrane while high
    * - code[2:0]
      - input
-     - static, code k connects n = k + 1 leak units, τ = 8 us / n
+     - static, the word n − 1 connects n leak units, τ = 8 us / n. The tables name the code by n,
+       so code 2 is the word 1.
    * - trim[5:0]
      - input
      - static membrane trim, chosen once per die (see Trim); code 28 is the default
    * - rst_n
      - input
      - active low, holds the membrane at rest and spike low. It is asserted asynchronously and
-       released through two flip-flops on clk, so it can rise at any phase of the clock.
+       released through two flip-flops on clk, so it can rise at any phase of the clock. It must be
+       pulsed low after power-up, because a power-up state of the flip-flops with mem_rst or spike
+       set and the count at zero keeps the clock gate shut while cmp is low.
    * - spike
      - output
      - high for one clock cycle per spike
@@ -183,11 +186,13 @@ Operation
 
 The code selects the time constant. Each input pulse steers the 1 uA input current onto vmem for
 its 20 ns, which adds about 20 fC (10 mV on 2 pF). Between pulses the membrane decays toward vrest
-with τ = C_mem / (n G_u). The comparator samples vmem against vth on every clock cycle and the
-logic reads its decision on the rising clock edge. A decision above the threshold raises spike for
-one cycle and mem_rst for eight cycles (160 ns), which closes the reset switch and returns the
-membrane to rest. The comparator is ignored while mem_rst is high and for one cycle after, so one
-threshold crossing gives exactly one spike.
+with τ = C_mem / (n G_u). The latch samples the preamp's output on every falling clock edge, and
+the logic reads its decision on the next rising edge. The preamp settles with a time constant of
+about one clock period, so a decision follows vmem over the last few cycles, and a small overdrive
+that follows a larger one on the other side is decided a few cycles late. A decision above the
+threshold raises spike for one cycle and mem_rst for eight cycles (160 ns), which closes the reset
+switch and returns the membrane to rest. The comparator is ignored while mem_rst is high and for
+one cycle after, so one threshold crossing gives exactly one spike.
 
 Under a steady input rate r with charge Q per pulse, the interval between spikes follows the LIF
 law, t = t_dead + τ ln(1 / (1 − θ / V∞)) with V∞ = Q r / (n G_u) and θ = vth − vrest. The neuron
@@ -206,9 +211,10 @@ rest offset is therefore read at the DC operating point of the idle neuron, vmem
 While rst_n is low, mem_rst is held high and the membrane stays at rest whatever the input does.
 After rst_n rises, mem_rst stays high until the release has passed the synchroniser's two rising
 edges.
-The servo needs a few microseconds after the supply comes up before the time constant is valid
-(servo start-up in the table). The threshold range starts at 10 mV above rest to stay well
-clear of the comparator's offset (see Mismatch).
+The servo locks within the servo start-up time of the table after the supply comes up, counted to
+1 mV of lock error at M. G_u is then still a few percent from its final value, so a measurement
+of τ, such as the trim, starts some microseconds later. The threshold range starts at 10 mV above
+rest to stay well clear of the comparator's offset (see Mismatch).
 
 .. include:: characteristics.rst
 

@@ -443,3 +443,9 @@ Findings of the review of the release-2 plan
      - serious
      - For the drawn logic, the next issue.
      - none yet
+   * - DR-41
+     - The datasheet let a user tie rst_n high, expect a one-cycle decision, put n on the code
+       pins and trim at the servo's start-up time.
+     - minor
+     - Words in the datasheet's Ports, Operation and characteristics.
+     - none, a document change

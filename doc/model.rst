@@ -12,6 +12,8 @@ where G(v) is the large-signal leak conductance over 0 to 100 mV above rest, I_o
 into the membrane at rest with the input off, and t_k the middle of each 20 ns input pulse. The
 latch decides on every falling clock edge whether v - v_rest has reached the threshold plus the
 comparator's trip offset, and the control logic registers that decision on the next rising edge.
+The model leaves out the preamp's settling, which delays the transistors' decision on a small
+overdrive by a few cycles.
 A spike lasts one cycle, the membrane is held at rest for the dead time, and decisions are
 ignored until the hold-off count of the RTL has run out, so the shortest interval is ten cycles.
 While rst_n is low, and up to the third rising edge after its release (the first two pass in the
