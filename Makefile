@@ -6,6 +6,10 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml signoff/lewleak.toml,$(wildcard signoff/*.toml)) signoff/lewleak.toml
 NEURON_RUN := build/signoff/lewleak.sim.pulse_train/spec/pulse_train/tt
 
+# the kit and the flow where this machine's image keeps them, unless the environment names others
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+
 # benches are started by signoff as python3, so the project's environment comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 

@@ -133,3 +133,6 @@ is given.
    * - :doc:`code8_interval_membrane`
      - membrane, leak array
      - open: the code-8 law error stays on signoff/pending at 6.23 %
+   * - :doc:`make_without_pdk_root`
+     - build
+     - holds

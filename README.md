@@ -127,8 +127,9 @@ The project needs `signoff`, the sign-off command. Its last line gives the state
 PASS is signed off. It also needs ngspice 45 with the kit's compiled models, KLayout, Yosys with
 the IHP SG13G2 standard-cell Liberty, Icarus Verilog, OpenROAD with its stock flow (read from
 `$FLOW_HOME`, /opt/orfs/flow when unset), GNU make and Python 3. The kit is read from
-`$PDK_ROOT/ihp-sg13g2`. The Makefile makes build/venv with the Python packages that the project
-imports (numpy, scipy, matplotlib, pytest, klayout) and runs every Python step with it.
+`$PDK_ROOT/ihp-sg13g2` (/opt/pdk when unset). The Makefile makes build/venv with the Python
+packages that the project imports (numpy, scipy, matplotlib, pytest, klayout) and runs every
+Python step with it.
 
 ## License
 
